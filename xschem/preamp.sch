@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {preamp.sch - servoed resistively loaded input amplifier} -400 -620 0 0 0.4 0.4 {}
-T {loads: 100 uA per side drops 0.33 V} -400 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {loads: 2.8 k, the 116 uA per side drops 0.33 V} -400 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=1u l=10.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 -420 0 0 {name=l2 lab=o1p}
-C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RLN w=1u l=12.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RLN w=1u l=10.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -480 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -420 0 0 {name=l4 lab=o1n}
 T {estimated wire and next-stage routing} 300 -560 0 0 0.25 0.25 {}
@@ -34,8 +34,8 @@ C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=o1p}
 C {lab_pin.sym} 240 -300 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=sn}
 C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
-T {degeneration: 2 k plus 2/gm equals R_L for A1 = 2} -400 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration: 0.8 k plus 2/gm of 2.1 k equals R_L for A1 = 2} -400 -240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 30 -200 0 1 {name=l18 lab=sn}
 T {split tails: 80 uA each, 8 times the 10 uA bias diode} -400 -160 0 0 0.25 0.25 {}
