@@ -15,7 +15,7 @@ csn    inn   0     0.1p
 
 xdut   vdd 0 inp inn o1p o1n vc vref nbias preamp
 
-* thr_stage gate load
+* thr_stage gate area as a 60 fF estimate until thr_stage exists
 cload1 o1p   0     60f
 cload2 o1n   0     60f
 

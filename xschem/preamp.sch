@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {preamp.sch - servoed resistively loaded input amplifier} -400 -620 0 0 0.4 0.4 {}
-T {loads: 2.8 k, the 116 uA per side drops 0.33 V} -400 -560 0 0 0.25 0.25 {}
+T {loads: 2.8 k for a 0.33 V drop at about 117 uA per side} -400 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=1u l=10.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 -420 0 0 {name=l2 lab=o1p}
@@ -38,7 +38,7 @@ T {degeneration: 0.8 k plus 2/gm of 2.1 k equals R_L for A1 = 2} -400 -240 0 0 0
 C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 30 -200 0 1 {name=l18 lab=sn}
-T {split tails: 80 uA each, 8 times the 10 uA bias diode} -400 -160 0 0 0.25 0.25 {}
+T {split tails: 8 times the 10 uA bias diode in W, near 117 uA per load with the auxiliary tails at tt} -400 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.7p ad=2.7p ps=20u pd=20u}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 200 -130 0 0 {name=l23 lab=sn}
 C {lab_pin.sym} 240 -100 0 1 {name=l24 lab=nbias}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 200 -100 0 0 {name=l26 lab=vss}
-T {auxiliary pair: 30 k degeneration gives about 60 uS, 0.3 V of vc per 30 mV at the input} 300 -360 0 0 0.25 0.25 {}
+T {auxiliary pair: 30 k degeneration, sized for about 60 uS (0.3 V of vc per 30 mV at the input, not yet simulated)} 300 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -300 0 0 {name=MAC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 600 -300 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/rppd.sym} 500 -200 1 0 {name=RSA w=0.5u l=57u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 470 -200 0 0 {name=l35 lab=ap}
 C {lab_pin.sym} 530 -200 0 1 {name=l36 lab=an}
-T {auxiliary tails: 20 uA each} 300 -160 0 0 0.25 0.25 {}
+T {auxiliary tails: 2 times the bias diode in W, planned 20 uA each} 300 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=MTAC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}

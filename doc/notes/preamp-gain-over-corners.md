@@ -6,7 +6,7 @@ The first preamplifier cut (main pair W = 20 um, L = 0.5 um, 80 uA split tails) 
 
 ## Cause
 
-The tails mirror about 116 uA each rather than 80 uA, and the pair's 2/gm (about 2.1 kOhm) was left out of the degeneration sum.
+The loads carry about 117 uA each at tt rather than the planned 100 uA, and the pair's 2/gm (about 2.1 kOhm) was left out of the degeneration sum.
 
 ## Fix
 
