@@ -44,7 +44,7 @@ C {lab_pin.sym} 200 -170 0 1 {name=l17 lab=ispare}
 C {lab_pin.sym} 160 -140 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 200 -110 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 200 -140 0 1 {name=l20 lab=vss}
-T {vref: 5 uA into 120 k of rhigh, about 0.6 V, the centre of the servo's vc range} 100 -560 0 0 0.25 0.25 {}
+T {vref: 5 uA into 120 k of rppd, about 0.6 V within 10 %, the centre of the servo vc range} 100 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -460 0 0 {name=MPR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 200 -430 0 1 {name=l21 lab=vref}
 C {lab_pin.sym} 160 -460 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 200 -490 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 200 -460 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=RREF w=0.5u l=44u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RREF w=0.5u l=230u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l25 lab=vref}
 C {lab_pin.sym} 400 -370 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=CREF model=cap_cmim w=10u l=10u m=1 spiceprefix=X}

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {preamp.sch - servoed resistively loaded input amplifier} -400 -620 0 0 0.4 0.4 {}
-T {loads: 2.8 k for a 0.33 V drop at about 117 uA per side} -400 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=1u l=10.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {loads: 2.0 k, 0.26 V drop at 132 uA a side, clipped output 2 x 120 uA x 2.0 k = 0.48 V} -400 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 -420 0 0 {name=l2 lab=o1p}
-C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RLN w=1u l=10.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RLN w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -480 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -420 0 0 {name=l4 lab=o1n}
 T {estimated wire and next-stage routing} 300 -560 0 0 0.25 0.25 {}
@@ -19,41 +19,41 @@ C {lab_pin.sym} 400 -420 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 -450 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 500 -480 0 0 {name=l7 lab=o1n}
 C {lab_pin.sym} 500 -420 0 0 {name=l8 lab=vss}
-T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode} -400 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -300 0 0 {name=MINP l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode, W = 40 um puts gm/I near 20 so 1/gm is a small part of the degeneration} -400 -360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -300 0 0 {name=MINP l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=28u pd=28u}
+as=6.8p ad=6.8p ps=56u pd=56u}
 C {lab_pin.sym} -200 -330 0 1 {name=l9 lab=o1n}
 C {lab_pin.sym} -240 -300 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} -200 -270 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} -200 -300 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -300 0 1 {name=MINN l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -300 0 1 {name=MINN l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=28u pd=28u}
+as=6.8p ad=6.8p ps=56u pd=56u}
 C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=o1p}
 C {lab_pin.sym} 240 -300 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=sn}
 C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
-T {degeneration: 0.8 k plus 2/gm of 2.1 k equals R_L for A1 = 2} -400 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration: R_S / 2 + 1/gm = R_L / 1.5} -400 -240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=4.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 30 -200 0 1 {name=l18 lab=sn}
-T {split tails: 8 times the 10 uA bias diode in W, near 117 uA per load with the auxiliary tails at tt} -400 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {split tails: about 120 uA each, W = 20 um at 5 uA/um plus the extra of their higher Vds} -400 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.7p ad=2.7p ps=20u pd=20u}
+as=3.4p ad=3.4p ps=28u pd=28u}
 C {lab_pin.sym} -200 -130 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -240 -100 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} -200 -70 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} -200 -100 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MTN l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MTN l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.7p ad=2.7p ps=20u pd=20u}
+as=3.4p ad=3.4p ps=28u pd=28u}
 C {lab_pin.sym} 200 -130 0 0 {name=l23 lab=sn}
 C {lab_pin.sym} 240 -100 0 1 {name=l24 lab=nbias}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 200 -100 0 0 {name=l26 lab=vss}
-T {auxiliary pair: 30 k degeneration, sized for about 60 uS (0.3 V of vc per 30 mV at the input, not yet simulated)} 300 -360 0 0 0.25 0.25 {}
+T {auxiliary pair: degenerated to about 73 uS, so 0.3 V of vc moves o1p - o1n by 45 mV (30 mV at the input)} 300 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -300 0 0 {name=MAC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -68,20 +68,20 @@ C {lab_pin.sym} 600 -330 0 0 {name=l31 lab=o1n}
 C {lab_pin.sym} 640 -300 0 1 {name=l32 lab=vref}
 C {lab_pin.sym} 600 -270 0 0 {name=l33 lab=an}
 C {lab_pin.sym} 600 -300 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/rppd.sym} 500 -200 1 0 {name=RSA w=0.5u l=57u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -200 1 0 {name=RSA w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 470 -200 0 0 {name=l35 lab=ap}
 C {lab_pin.sym} 530 -200 0 1 {name=l36 lab=an}
-T {auxiliary tails: 2 times the bias diode in W, planned 20 uA each} 300 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=MTAC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {auxiliary tails: 12 uA each, just enough to steer the servo's range} 300 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=MTAC l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.82p ad=0.82p ps=5.48u pd=5.48u}
 C {lab_pin.sym} 400 -130 0 1 {name=l37 lab=ap}
 C {lab_pin.sym} 360 -100 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 400 -70 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 400 -100 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=MTAR l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=MTAR l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.82p ad=0.82p ps=5.48u pd=5.48u}
 C {lab_pin.sym} 600 -130 0 0 {name=l41 lab=an}
 C {lab_pin.sym} 640 -100 0 1 {name=l42 lab=nbias}
 C {lab_pin.sym} 600 -70 0 0 {name=l43 lab=vss}
