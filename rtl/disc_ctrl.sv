@@ -1,0 +1,103 @@
+// ----------------------------------------------------------------------------
+// disc_ctrl.sv - code registers and servo acquisition sequencer
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module disc_ctrl #(
+    parameter int FAST_CYCLES   = 120,
+    parameter int SPEED3_CYCLES = 120,
+    parameter int MEDIUM_CYCLES = 400
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        load,
+    input  logic        reacquire,
+    input  logic [7:0]  thr_code,
+    input  logic [3:0]  hys_code,
+    output logic [14:0] thr_t,
+    output logic [3:0]  thr_b,
+    output logic [3:0]  hys,
+    output logic [1:0]  acq
+);
+
+    localparam logic [1:0] FAST   = 2'b11;
+    localparam logic [1:0] SPEED3 = 2'b10;
+    localparam logic [1:0] MEDIUM = 2'b01;
+    localparam logic [1:0] NORMAL = 2'b00;
+
+    logic       gated_clk;
+    logic       clock_enable;
+    logic [7:0] thr_q;
+    logic [3:0] hys_q;
+    logic [1:0] phase;
+    logic [9:0] count;
+    logic [9:0] phase_last;
+
+    // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+    // The registers only need a clock during acquisition and for one edge
+    // after load or reacquire, so the kit's latch-based gate stops it in
+    // normal operation.
+    assign clock_enable = (phase != NORMAL) | load | reacquire;
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (gated_clk),
+        .CLK  (clk),
+        .GATE (clock_enable)
+    );
+
+    // ------------------------------------------------------------------------
+    // Code registers
+    // ------------------------------------------------------------------------
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            thr_q <= 8'd64;
+            hys_q <= 4'd0;
+        end else if (load) begin
+            thr_q <= thr_code;
+            hys_q <= hys_code;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Acquisition sequencer
+    // ------------------------------------------------------------------------
+    always_comb begin
+        case (phase)
+            FAST:    phase_last = 10'(FAST_CYCLES - 1);
+            SPEED3:  phase_last = 10'(SPEED3_CYCLES - 1);
+            default: phase_last = 10'(MEDIUM_CYCLES - 1);
+        endcase
+    end
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= FAST;
+            count <= '0;
+        end else if (reacquire) begin
+            phase <= FAST;
+            count <= '0;
+        end else if (phase != NORMAL) begin
+            if (count == phase_last) begin
+                phase <= phase - 2'd1;
+                count <= '0;
+            end else begin
+                count <= count + 10'd1;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Outputs
+    // ------------------------------------------------------------------------
+    always_comb begin
+        for (int line = 0; line < 15; line++)
+            thr_t[line] = (thr_q[7:4] > line[3:0]);
+    end
+
+    assign thr_b = thr_q[3:0];
+    assign hys   = hys_q;
+    assign acq   = phase;
+
+endmodule
