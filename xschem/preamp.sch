@@ -19,7 +19,7 @@ C {lab_pin.sym} 400 -420 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 -450 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 500 -480 0 0 {name=l7 lab=o1n}
 C {lab_pin.sym} 500 -420 0 0 {name=l8 lab=vss}
-T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode, W = 40 um puts gm/I near 20 so 1/gm is a small part of the degeneration} -400 -360 0 0 0.25 0.25 {}
+T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode, W = 40 um puts gm/I near 13, so 1/gm is about half of R_L / A1} -400 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -300 0 0 {name=MINP l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=6.8p ps=56u pd=56u}

@@ -1,0 +1,149 @@
+* servo_ota.sp - servo OTA transconductance, hold charge and start-up
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+vdd    vdd    0      dc {vdd} pwl(0 {vdd} 1 {vdd})
+iib    vdd    nbias  10u
+xbias  vdd 0 nbias pbias idac vref ispare bias_gen
+rspare vdd    ispare 20k
+ridac  vdd    idac   20k
+
+* ----------------------------------------------------------------------------
+* Preamplifier stand-in
+* ----------------------------------------------------------------------------
+* The aux pair is modelled as o1p - o1n = -0.15 (vc - vref), limited to
+* +-0.25 V, so the OTA runs in its own loop. vloop = 0 opens it and vdif
+* then sets the input directly.
+vloop  loop   0      dc 1
+vdif   dif    0      dc 0
+bdiff  diff   0      v = v(loop)*0.25*tanh(-0.6*(v(vc) - v(vref))) + v(dif)
+bsp    sp     0      v = max(v(vdd) - 0.24, 0) + 0.5*v(diff)
+bsn    sn     0      v = max(v(vdd) - 0.24, 0) - 0.5*v(diff)
+rop    sp     o1p    1.9k
+ron    sn     o1n    1.9k
+cop    o1p    0      80f
+con    o1n    0      80f
+
+* ----------------------------------------------------------------------------
+* Logic inputs through 1 kOhm
+* ----------------------------------------------------------------------------
+vsel1  sel1   0      dc 0
+vsel0  sel0   0      dc 0
+ba1    a1s    0      v = v(vdd)*v(sel1)
+ba0    a0s    0      v = v(vdd)*v(sel0)
+ra1    a1s    acq1   1k
+ra0    a0s    acq0   1k
+vhold  hs     0      dc 0 pulse(0 {vdd} 5u 100p 100p 300n 1)
+rhold  hs     hold   1k
+
+* ----------------------------------------------------------------------------
+* Output force for the transconductance
+* ----------------------------------------------------------------------------
+vforce fc     0      dc 0.7
+rforce fc     vc     1e13
+
+xdut   vdd 0 o1p o1n vc vref acq1 acq0 hold nbias pbias servo_ota
+
+.options reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear
+
+.control
+set num_threads=1
+save v(vc) v(vref) v(vdd) i(vforce) i(vdd)
+
+* failing values, seen only where an analysis or measure fails
+setplot const
+let iplus = 1
+let gmv = -1
+let vcp = -1
+let vcb = -1
+let vcn = 1
+let vstart = -1
+let vrefend = -1
+
+* ----------------------------------------------------------------------------
+* Transconductance per speed, vc forced to vref, +-1 mV
+* ----------------------------------------------------------------------------
+alter vloop dc = 0
+alter rforce = 1
+op
+let vrefv = v(vref)
+let vddv = v(vdd)
+set vrefs = "$&vrefv"
+set vdds = "$&vddv"
+alter vforce dc = $vrefs
+
+foreach mode 00 01 10 11
+  if $mode = 0
+    alter vsel1 dc = 0
+    alter vsel0 dc = 0
+  end
+  if $mode = 1
+    alter vsel1 dc = 0
+    alter vsel0 dc = 1
+  end
+  if $mode = 10
+    alter vsel1 dc = 1
+    alter vsel0 dc = 0
+  end
+  if $mode = 11
+    alter vsel1 dc = 1
+    alter vsel0 dc = 1
+  end
+  destroy all
+  alter vdif dc = 1m
+  op
+  let iplus = i(vforce)
+  set ips = "$&iplus"
+  alter vdif dc = -1m
+  destroy all
+  op
+  let gmv = abs($ips - i(vforce))/2m
+  let iddv = -i(vdd)*1e6
+  echo "info: mode $mode gm $&gmv idd_ua $&iddv vc $&v(vc)"
+  set gm$mode = "$&gmv"
+end
+alter vsel1 dc = 0
+alter vsel0 dc = 0
+alter vdif dc = 0
+alter rforce = 1e13
+alter vloop dc = 1
+
+* ----------------------------------------------------------------------------
+* Hold charge, normal speed, loop closed at zero input
+* ----------------------------------------------------------------------------
+destroy all
+tran 2n 12u
+meas tran vcp find v(vc) at=11u
+meas tran vcb find v(vc) at=4.9u
+set vcps = "$&vcp"
+set vcbs = "$&vcb"
+alter @vhold[pulse] = [ 0 0 5u 100p 100p 300n 1 ]
+destroy all
+tran 2n 12u
+meas tran vcn find v(vc) at=11u
+let qhold = ($vcps - vcn)*10p*1e15
+set qholds = "$&qhold"
+echo "info: vc before $vcbs with pulse $vcps without $&vcn"
+
+* ----------------------------------------------------------------------------
+* Start-up from a 1 us supply ramp, fast speed
+* ----------------------------------------------------------------------------
+alter vsel1 dc = 1
+alter vsel0 dc = 1
+alter @vdd[pwl] = [ 0 0 1u $vdds 1 $vdds ]
+destroy all
+tran 10n 21u
+meas tran vstart find v(vc) at=21u
+meas tran vrefend find v(vref) at=21u
+set vstarts = "$&vstart"
+echo "info: vref at the end $&vrefend"
+
+let gm00 = $gm00*1e9
+let gm11 = $gm11*1e6
+echo "gm_00_ns = $&gm00"
+echo "gm_11_us = $&gm11"
+echo "hold_charge_fc = $qholds"
+echo "vc_start_v = $vstarts"
+.endc
+.end

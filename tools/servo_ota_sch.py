@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# servo_ota_sch.py - writes xschem/servo_ota.sch from its device table
+# ----------------------------------------------------------------------------
+import math
+import sys
+
+NMOS, PMOS = 'sg13_lv_nmos', 'sg13_lv_pmos'
+FINGER_MAX = 10.0
+JUNCTION = 0.34
+
+# ---------------------------------------------------------------- units
+P_UNIT_W, P_UNIT_L = 2.0, 4.0
+P_CASC_W, P_CASC_L = 4.0, 2.0
+N_UNIT_W, N_UNIT_L = 0.5, 5.0
+N_CASC_W, N_CASC_L = 2.0, 10.0
+BANK = 48
+GROUPS = [('0', 1), ('1', 15), ('2', 6), ('3', 26)]
+
+
+def mos(kind, name, drain, gate, source, bulk, width, length, fingers=1):
+    fingers = max(fingers, int(math.ceil(width / FINGER_MAX - 1e-9)))
+    return ('mos', kind, name, drain, gate, source, bulk, width, length, fingers)
+
+
+def res(model, name, plus, minus, width, length):
+    return ('res', model, name, plus, minus, width, length)
+
+
+def cap(name, plus, minus, width, length):
+    return ('cap', name, plus, minus, width, length)
+
+
+def wire(name, node, value):
+    return ('wire', name, node, value)
+
+
+# ---------------------------------------------------------------- device table
+groups = []
+
+groups.append(('input isolation: 100 k of rhigh a side keeps the pair off the signal nodes', [
+    res('rhigh', 'RINP', 'o1p', 'gp', 0.5, 36.0),
+    res('rhigh', 'RINN', 'o1n', 'gn', 0.5, 36.0)]))
+
+groups.append(('input pair: W/L = 5 keeps 0.1 V across it under the diode loads, 80 um^2', [
+    mos(NMOS, 'M1', 'ga', 'gp', 'ts', 'vss', 20.0, 4.0, 2),
+    mos(NMOS, 'M2', 'gb', 'gn', 'ts', 'vss', 20.0, 4.0, 2)]))
+
+groups.append(('tail: 1 uA always, s1 adds 10 uA for the two fast speeds', [
+    mos(NMOS, 'MT0', 'ts', 'nbias', 'vss', 'vss', 0.4, 2.0),
+    mos(NMOS, 'MT1', 'ts', 'nbias', 't1', 'vss', 2.0, 1.0),
+    mos(NMOS, 'MS1', 't1', 's1', 'vss', 'vss', 1.0, 0.5)]))
+
+groups.append(('diode loads: %d units each, fixed, so every mirror keeps its current density at every speed' % BANK, [
+    mos(PMOS, 'MLA', 'ga', 'ga', 'vdd', 'vdd', BANK * P_UNIT_W, P_UNIT_L, BANK),
+    mos(PMOS, 'MLB', 'gb', 'gb', 'vdd', 'vdd', BANK * P_UNIT_W, P_UNIT_L, BANK)]))
+
+groups.append(('cascode bias: 6-unit diodes hung from the loads give pca = ga - VSG, so the copies see the load VDS', [
+    mos(PMOS, 'MRA', 'pca', 'pca', 'ga', 'vdd', 6 * P_CASC_W, P_CASC_L, 6),
+    mos(NMOS, 'MRA0', 'pca', 'nbias', 'vss', 'vss', 0.15, 12.0),
+    mos(NMOS, 'MRA1', 'pca', 'nbias', 'ra', 'vss', 0.3, 2.0),
+    mos(NMOS, 'MRAS', 'ra', 's1', 'vss', 'vss', 0.3, 0.5),
+    mos(PMOS, 'MRB', 'pcb', 'pcb', 'gb', 'vdd', 6 * P_CASC_W, P_CASC_L, 6),
+    mos(NMOS, 'MRB0', 'pcb', 'nbias', 'vss', 'vss', 0.15, 12.0),
+    mos(NMOS, 'MRB1', 'pcb', 'nbias', 'rb', 'vss', 0.3, 2.0),
+    mos(NMOS, 'MRBS', 'rb', 's1', 'vss', 'vss', 0.3, 0.5)]))
+
+groups.append(('side b fold: full copy into a stacked NMOS diode, whose top sets the sink cascodes', [
+    mos(PMOS, 'MFB', 'fb', 'gb', 'vdd', 'vdd', BANK * P_UNIT_W, P_UNIT_L, BANK),
+    mos(PMOS, 'MFBC', 'nk', 'pcb', 'fb', 'vdd', BANK * P_CASC_W, P_CASC_L, BANK),
+    mos(NMOS, 'MNK', 'nk', 'nk', 'nd', 'vss', BANK * N_CASC_W, N_CASC_L, BANK),
+    mos(NMOS, 'MND', 'nd', 'nd', 'vss', 'vss', BANK * N_UNIT_W, N_UNIT_L, BANK)]))
+
+groups.append(('hold: the copies keep their gate voltage for 300 ns, half-size dummies cancel the switch charge', [
+    mos(PMOS, 'MHP', 'gao', 'h', 'ga', 'vdd', 0.3, 0.13),
+    mos(PMOS, 'MHPD', 'gao', 'hb', 'gao', 'vdd', 0.15, 0.13),
+    mos(NMOS, 'MHN', 'ndo', 'hb', 'nd', 'vss', 0.3, 0.13),
+    mos(NMOS, 'MHND', 'ndo', 'h', 'ndo', 'vss', 0.15, 0.13),
+    mos(PMOS, 'MIP1', 'hb', 'hold', 'vdd', 'vdd', 0.6, 0.13),
+    mos(NMOS, 'MIN1', 'hb', 'hold', 'vss', 'vss', 0.3, 0.13),
+    mos(PMOS, 'MIP2', 'h', 'hb', 'vdd', 'vdd', 0.6, 0.13),
+    mos(NMOS, 'MIN2', 'h', 'hb', 'vss', 'vss', 0.3, 0.13)]))
+
+
+def steering(prefix, node, dump, live, units):
+    # live switches pass to vc, dump switches take the group current to a rail
+    width, length = max(0.3, 0.2 * units), 0.3
+    items = []
+    if live == 'or':
+        items += [mos(NMOS, prefix + 'L0', 'vc', 's0', node, 'vss', width, length),
+                  mos(NMOS, prefix + 'L1', 'vc', 's1', node, 'vss', width, length),
+                  mos(PMOS, prefix + 'D0', node + 'x', 's0', node, 'vdd', width, length),
+                  mos(PMOS, prefix + 'D1', dump, 's1', node + 'x', 'vdd', width, length)]
+    elif live == 'and':
+        items += [mos(NMOS, prefix + 'L0', node + 'x', 's0', node, 'vss', width, length),
+                  mos(NMOS, prefix + 'L1', 'vc', 's1', node + 'x', 'vss', width, length),
+                  mos(PMOS, prefix + 'D0', dump, 's0', node, 'vdd', width, length),
+                  mos(PMOS, prefix + 'D1', dump, 's1', node, 'vdd', width, length)]
+    else:
+        items += [mos(NMOS, prefix + 'L0', 'vc', 's0', node, 'vss', width, length),
+                  mos(PMOS, prefix + 'D0', dump, 's0', node, 'vdd', width, length)]
+    return items
+
+
+LOGIC = {'1': 'or', '2': 'acq0', '3': 'and'}
+
+for tag, units in GROUPS:
+    source_node = 'vc' if tag == '0' else 'ps' + tag
+    sink_node = 'vc' if tag == '0' else 'ns' + tag
+    items = [mos(PMOS, 'MPO' + tag, 'pm' + tag, 'gao', 'vdd', 'vdd', units * P_UNIT_W, P_UNIT_L, units),
+             mos(PMOS, 'MPC' + tag, source_node, 'pca', 'pm' + tag, 'vdd', units * P_CASC_W, P_CASC_L, units),
+             mos(NMOS, 'MNO' + tag, 'nm' + tag, 'ndo', 'vss', 'vss', units * N_UNIT_W, N_UNIT_L, units),
+             mos(NMOS, 'MNC' + tag, sink_node, 'nk', 'nm' + tag, 'vss', units * N_CASC_W, N_CASC_L, units)]
+    if tag != '0':
+        items += steering('MSP' + tag, source_node, 'vss', LOGIC[tag], units)
+        items += steering('MSN' + tag, sink_node, 'vdd', LOGIC[tag], units)
+    speed = {'0': 'always', '1': 'acq0 or acq1', '2': 'acq0', '3': 'acq0 and acq1'}[tag]
+    groups.append(('output group %s: %d units, into vc with %s, otherwise to the rails' % (tag, units, speed), items))
+
+groups.append(('speed ramps: 2.2 M of rhigh into 4 pF slews every hand-over over more than 1 us', [
+    res('rhigh', 'RF0', 'acq0', 's0', 0.5, 800.0),
+    cap('CF0', 's0', 'vss', 52.0, 52.0),
+    res('rhigh', 'RF1', 'acq1', 's1', 0.5, 800.0),
+    cap('CF1', 's1', 'vss', 52.0, 52.0)]))
+
+groups.append(('integrator: 10 pF of cap_cmim, and wiring estimates', [
+    cap('CINT', 'vc', 'vss', 81.6, 81.6),
+    wire('CWA', 'ga', '10f'),
+    wire('CWB', 'gb', '10f'),
+    wire('CWD', 'nd', '10f'),
+    wire('CWC', 'vc', '10f')]))
+
+PORTS = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'o1p'), ('ipin', 'o1n'), ('opin', 'vc'),
+         ('ipin', 'vref'), ('ipin', 'acq1'), ('ipin', 'acq0'), ('ipin', 'hold'),
+         ('ipin', 'nbias'), ('ipin', 'pbias')]
+
+
+# ---------------------------------------------------------------- writer
+def micron(value):
+    return ('%.4f' % value).rstrip('0').rstrip('.') + 'u'
+
+
+def junction(width, fingers):
+    finger = width / fingers
+    area = finger * JUNCTION * fingers
+    perimeter = 2 * (finger + JUNCTION) * fingers
+    return ('%.4f' % area).rstrip('0').rstrip('.') + 'p', micron(perimeter)
+
+
+def write(path):
+    lines = ['v {xschem version=3.4.8RC file_version=1.3}']
+    lines += [key + ' {}' for key in 'GKVSE']
+    lines.append('T {servo_ota.sch - servo integrator, generated by tools/servo_ota_sch.py} '
+                 '-400 -820 0 0 0.4 0.4 {}')
+    count = [0]
+
+    def label(x, y, net, flip):
+        count[0] += 1
+        lines.append('C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}' % (x, y, flip, count[0], net))
+
+    row = -700
+    for title, items in groups:
+        lines.append('T {%s} -400 %d 0 0 0.25 0.25 {}' % (title, row))
+        x, y = -220, row + 100
+        for item in items:
+            if item[0] == 'mos':
+                _, kind, name, drain, gate, source, bulk, width, length, fingers = item
+                area, perimeter = junction(width, fingers)
+                lines.append('C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X'
+                             % (kind, x, y, name, micron(length), micron(width), fingers, kind))
+                lines.append('format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m '
+                             'as=@as ad=@ad ps=@ps pd=@pd"')
+                lines.append('as=%s ad=%s ps=%s pd=%s}' % (area, area, perimeter, perimeter))
+                top, bottom = (drain, source) if kind == NMOS else (source, drain)
+                label(x + 20, y - 30, top, 1)
+                label(x - 20, y, gate, 0)
+                label(x + 20, y + 30, bottom, 1)
+                label(x + 20, y, bulk, 1)
+            elif item[0] == 'res':
+                _, model, name, plus, minus, width, length = item
+                lines.append('C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s w=%s l=%s model=%s body=vss '
+                             'spiceprefix=X b=0 m=1}' % (model, x, y, name, micron(width), micron(length), model))
+                label(x, y - 30, plus, 0)
+                label(x, y + 30, minus, 0)
+            elif item[0] == 'cap':
+                _, name, plus, minus, width, length = item
+                lines.append('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 '
+                             'spiceprefix=X}' % (x, y, name, micron(width), micron(length)))
+                label(x, y - 30, plus, 0)
+                label(x, y + 30, minus, 0)
+            else:
+                _, name, node, value = item
+                lines.append('C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s '
+                             'spiceprefix=X}' % (x, y, name, value))
+                label(x, y - 30, node, 0)
+                label(x, y + 30, 'vss', 0)
+            x += 200
+        row += 220
+
+    for index, (symbol, net) in enumerate(PORTS):
+        lines.append('C {%s.sym} -700 %d 0 0 {name=p%d lab=%s}' % (symbol, -700 + 20 * index, index + 1, net))
+
+    with open(path, 'w') as handle:
+        handle.write('\n'.join(lines) + '\n')
+
+
+if __name__ == '__main__':
+    write(sys.argv[1] if len(sys.argv) > 1 else 'xschem/servo_ota.sch')
