@@ -1,0 +1,56 @@
+* threshold.sp - code-64 threshold at the channel input, from the operating point
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+.include $ROOT/spice/limen_channel.sp
+.include $ROOT/benches/shaper.inc
+.include $ROOT/benches/codes.inc
+
+vdd    vdd    0      {vdd}
+iib    vdd    ibias  10u
+rspare vdd    ispare 20k
+
+xcodes vdd t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
++      h3 h2 h1 h0 a1 a0 code_lines thr=64 hys=0 acq=0
+xdut   vdd 0 inp inn ibias t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++      b3 b2 b1 b0 h3 h2 h1 h0 a1 a0 out ispare limen_channel
+cout   out    0      30f
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+* A V-shaped lobe of -42 mV ahead of a 20 mV/us ramp gives zero net area at
+* 60 mV, so the servo has integrated nothing by the time the channel fires.
+vprobe vdiff  0      pwl(0 0 2.1u -42m 4.2u 0 9.2u 100m)
+xsrc   vdiff inp inn shaper_port
+bvd    vd     0      v = v(inp) - v(inn)
+
+.control
+set num_threads=1
+save out vd vdd @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
++ @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
+option method=gear reltol=1e-4
+
+* baseline and tail margin
+op
+let base = v(vd)
+let mtp  = @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
+let mtn  = @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
+let tailm = 1000*min(mtp, mtn)
+set basev = "$&base"
+set tailv = "$&tailm"
+let half = 0.5*v(vdd)
+set halfv = "$&half"
+
+tran 5n 9.2u
+let tedge = -1
+meas tran tedge when v(out)=$halfv rise=1
+if tedge > 0
+  meas tran vedge find v(vd) at=$&tedge
+  let thr = 1000*(vedge - $basev)
+  echo "thr_mv = $&thr"
+end
+echo "tail_margin_mv = $tailv"
+.endc
+.end
