@@ -1,0 +1,73 @@
+* hysteresis.sp - rising less falling trip at hysteresis codes 15 and 0
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+.include $ROOT/spice/limen_channel.sp
+.include $ROOT/benches/shaper.inc
+.include $ROOT/benches/codes.inc
+
+.param hyscode=15
+
+vdd    vdd    0      {vdd}
+iib    vdd    ibias  10u
+rspare vdd    ispare 20k
+
+xcodes vdd t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
++      h3 h2 h1 h0 a1 a0 code_lines thr=64 hys={hyscode} acq=0
+xdut   vdd 0 inp inn ibias t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++      b3 b2 b1 b0 h3 h2 h1 h0 a1 a0 out ispare limen_channel
+cout   out    0      30f
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+* Zero net area up to the rising trip, as in the threshold bench, then a
+* ramp back down at the same 20 mV/us for the falling trip.
+vprobe vdiff  0      pwl(0 0 2.1u -42m 4.2u 0 9.2u 100m 14.2u 0)
+xsrc   vdiff  inp inn shaper_port
+bvd    vd     0      v = v(inp) - v(inn)
+
+* the hysteresis loop makes the operating point bistable without a hint
+.nodeset v(xdut.dec)=0 v(xdut.decb)={vdd} v(out)=0
+
+.control
+set num_threads=1
+save out vd vdd
+option method=gear reltol=1e-4
+
+* code 15, then code 0; figures live in variables because each run opens a new plot
+set width0 = -999
+set width1 = -999
+let run = 0
+while run < 2
+  if run = 1
+    alterparam hyscode=0
+    reset
+  end
+  tran 5n 14.2u
+  let half = 0.5*v(vdd)[0]
+  set halfv = "$&half"
+  let trise = -1
+  let tfall = -1
+  meas tran trise when v(out)=$halfv rise=1
+  meas tran tfall when v(out)=$halfv fall=1
+  if trise > 0 and tfall > trise
+    meas tran vrise find v(vd) at=$&trise
+    meas tran vfall find v(vd) at=$&tfall
+    let width = 1000*(vrise - vfall)
+    if run = 0
+      set width0 = "$&width"
+    else
+      set width1 = "$&width"
+    end
+  end
+  let run = run + 1
+end
+
+if $width0 > -900 and $width1 > -900
+  echo "hys_top_mv = $width0"
+  echo "hys_zero_mv = $width1"
+end
+.endc
+.end

@@ -1,0 +1,43 @@
+* power.sp - supply power with 80 fC hits at 400 kHz
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+.include $ROOT/spice/limen_channel.sp
+.include $ROOT/benches/shaper.inc
+.include $ROOT/benches/codes.inc
+
+vdd    vdd    0      {vdd}
+iib    vdd    ibias  10u
+rspare vdd    ispare 20k
+
+xcodes vdd t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
++      h3 h2 h1 h0 a1 a0 code_lines thr=64 hys=15 acq=0
+xdut   vdd 0 inp inn ibias t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++      b3 b2 b1 b0 h3 h2 h1 h0 a1 a0 out ispare limen_channel
+cout   out    0      30f
+
+* ----------------------------------------------------------------------------
+* Hits
+* ----------------------------------------------------------------------------
+bsig   vdiff  0      v = hit(80, 1u) + hit(80, 3.5u) + hit(80, 6u) + hit(80, 8.5u)
+xsrc   vdiff  inp inn shaper_port
+
+.control
+set num_threads=1
+save vdd vdd#branch out
+option method=gear reltol=1e-4
+tran 2n 11u
+
+* four whole periods; the spare output's 5 uA is counted, the code lines' are not
+let edges = -1
+let half = 0.5*v(vdd)[0]
+set halfv = "$&half"
+meas tran edges when v(out)=$halfv rise=4
+meas tran iavg avg vdd#branch from=1u to=11u
+if edges > 0
+  let power = -1e6*iavg*v(vdd)[0]
+  echo "power_uw = $&power"
+end
+.endc
+.end
