@@ -7,14 +7,22 @@
 .include $ROOT/benches/shaper.inc
 .include $ROOT/benches/codes.inc
 
-.param hyscode=15
+.param hyson=1
 
 vdd    vdd    0      {vdd}
 iib    vdd    ibias  10u
 rspare vdd    ispare 20k
 
 xcodes vdd t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
-+      h3 h2 h1 h0 a1 a0 code_lines thr=64 hys={hyscode} acq=0
++      hz3 hz2 hz1 hz0 a1 a0 code_lines thr=64 hys=0 acq=0
+
+* The hysteresis code is applied after the operating point, because the
+* regenerating loop leaves the operating point at code 15 without a solution.
+vhys   hs     0      pwl(0 0 0.5u 0 0.6u {hyson*vdd})
+rh3    hs     h3     1k
+rh2    hs     h2     1k
+rh1    hs     h1     1k
+rh0    hs     h0     1k
 xdut   vdd 0 inp inn ibias t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 +      b3 b2 b1 b0 h3 h2 h1 h0 a1 a0 out ispare limen_channel
 cout   out    0      30f
@@ -28,9 +36,6 @@ vprobe vdiff  0      pwl(0 0 2.1u -42m 4.2u 0 9.2u 100m 14.2u 0)
 xsrc   vdiff  inp inn shaper_port
 bvd    vd     0      v = v(inp) - v(inn)
 
-* the hysteresis loop makes the operating point bistable without a hint
-.nodeset v(xdut.dec)=0 v(xdut.decb)={vdd} v(out)=0
-
 .control
 set num_threads=1
 save out vd vdd
@@ -42,9 +47,10 @@ set width1 = -999
 let run = 0
 while run < 2
   if run = 1
-    alterparam hyscode=0
+    alterparam hyson=0
     reset
   end
+  op
   tran 5n 14.2u
   let half = 0.5*v(vdd)[0]
   set halfv = "$&half"

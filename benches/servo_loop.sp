@@ -30,9 +30,14 @@ cgn    o1n    0      60f
 * ----------------------------------------------------------------------------
 * The inductor closes the loop at DC only, and the capacitor injects the
 * test signal into the aux-pair gate above a few nHz.
-lbrk   vco    vca    1e15
+rbrk   vco    vcl    1
+lbrk   vcl    vca    1e15
 cinj   vca    inj    1
 vinj   inj    0      dc 0 ac 1
+
+* Opens the loop at DC for the preamplifier gain, with vca pinned
+rpin   vca    pin    1e15
+vpin   pin    0      dc 0
 
 * ----------------------------------------------------------------------------
 * Logic inputs through 1 kOhm
@@ -56,15 +61,40 @@ let ugf = -1
 let phugf = -1e3
 let gdc = -1e3
 let resid = 1e3
+let a1 = -1
 
 * ----------------------------------------------------------------------------
 * Operating point and residual offset, normal speed
 * ----------------------------------------------------------------------------
 op
 let vddv = v(vdd)
-let resid = 1000*(v(o1p) - v(o1n))/1.5
+let vcav = v(vca)
+let outv = v(o1p) - v(o1n)
 set vdds = "$&vddv"
+set vcas = "$&vcav"
+set outs = "$&outv"
+
+* ----------------------------------------------------------------------------
+* Preamplifier gain with the loop open and vc pinned
+* ----------------------------------------------------------------------------
+alter rbrk = 1e15
+alter rpin = 1
+alter vpin dc = $vcas
+alter vip dc = 0.7030
+destroy all
+op
+let outplus = v(o1p) - v(o1n)
+set outplus = "$&outplus"
+alter vip dc = 0.7020
+destroy all
+op
+let a1 = ($outplus - (v(o1p) - v(o1n)))/1m
+let resid = 1000*$outs/a1
+set a1s = "$&a1"
 set resids = "$&resid"
+alter vip dc = 0.7025
+alter rbrk = 1
+alter rpin = 1e15
 set gdcmin = 1e3
 
 * ----------------------------------------------------------------------------
@@ -106,6 +136,7 @@ foreach mode 00 01 10 11
   echo "info: mode $mode ugf $&ugf pm $&pm gdc $&gdc"
 end
 
+echo "info: preamp gain $a1s"
 echo "residual_mv = $resids"
 echo "pm_slow_deg = $pm00"
 echo "ugf_slow_hz = $ugf00"

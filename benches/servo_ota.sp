@@ -12,12 +12,12 @@ ridac  vdd    idac   20k
 * ----------------------------------------------------------------------------
 * Preamplifier stand-in
 * ----------------------------------------------------------------------------
-* The aux pair is modelled as o1p - o1n = -0.15 (vc - vref), limited to
+* The aux pair is modelled as o1p - o1n = -0.13 (vc - vref), limited to
 * +-0.25 V, so the OTA runs in its own loop. vloop = 0 opens it and vdif
 * then sets the input directly.
 vloop  loop   0      dc 1
 vdif   dif    0      dc 0
-bdiff  diff   0      v = v(loop)*0.25*tanh(-0.6*(v(vc) - v(vref))) + v(dif)
+bdiff  diff   0      v = v(loop)*0.25*tanh(-0.52*(v(vc) - v(vref))) + v(dif)
 bsp    sp     0      v = max(v(vdd) - 0.24, 0) + 0.5*v(diff)
 bsn    sn     0      v = max(v(vdd) - 0.24, 0) - 0.5*v(diff)
 rop    sp     o1p    1.9k
@@ -29,7 +29,7 @@ con    o1n    0      80f
 * Logic inputs through 1 kOhm
 * ----------------------------------------------------------------------------
 vsel1  sel1   0      dc 0
-vsel0  sel0   0      dc 0
+vsel0  sel0   0      dc 0 pwl(0 0 1 0)
 ba1    a1s    0      v = v(vdd)*v(sel1)
 ba0    a0s    0      v = v(vdd)*v(sel0)
 ra1    a1s    acq1   1k
@@ -49,7 +49,7 @@ xdut   vdd 0 o1p o1n vc vref acq1 acq0 hold nbias pbias servo_ota
 
 .control
 set num_threads=1
-save v(vc) v(vref) v(vdd) i(vforce) i(vdd)
+save v(vc) v(vref) v(vdd) i(vforce) i(vdd) v(xdut.s0)
 
 * failing values, seen only where an analysis or measure fails
 setplot const
@@ -60,6 +60,8 @@ let vcb = -1
 let vcn = 1
 let vstart = -1
 let vrefend = -1
+let thigh = -1
+let tlow = -1
 
 * ----------------------------------------------------------------------------
 * Transconductance per speed, vc forced to vref, +-1 mV
@@ -127,6 +129,36 @@ set qholds = "$&qhold"
 echo "info: vc before $vcbs with pulse $vcps without $&vcn"
 
 * ----------------------------------------------------------------------------
+* Hand-overs 11 to 10 and 01 to 00, acq0 falling with a 1 ns edge
+* ----------------------------------------------------------------------------
+set handovers = 1e3
+let level = 0.9*$vdds
+set highs = "$&level"
+let level = 0.1*$vdds
+set lows = "$&level"
+foreach first 1 0
+  alter vsel1 dc = $first
+  alter vsel0 dc = 1
+  alter @vsel0[pwl] = [ 0 1 2u 1 2.001u 0 1 0 ]
+  destroy all
+  tran 20n 40u
+  meas tran thigh when v(xdut.s0)=$highs fall=1
+  meas tran tlow when v(xdut.s0)=$lows fall=1
+  let span = (tlow - thigh)*1e6
+  if thigh > 2u & span > 0 & span < $handovers
+    set handovers = "$&span"
+  end
+  echo "info: hand-over from acq1 = $first, s0 10 to 90 % in $&span us"
+end
+alter @vsel0[pwl] = [ 0 0 1 0 ]
+alter vsel0 dc = 0
+alter vsel1 dc = 0
+alter @vdd[pwl] = [ 0 $vdds 1 $vdds ]
+if $handovers = 1e3
+  set handovers = -1
+end
+
+* ----------------------------------------------------------------------------
 * Start-up from a 1 us supply ramp, fast speed
 * ----------------------------------------------------------------------------
 alter vsel1 dc = 1
@@ -145,5 +177,6 @@ echo "gm_00_ns = $&gm00"
 echo "gm_11_us = $&gm11"
 echo "hold_charge_fc = $qholds"
 echo "vc_start_v = $vstarts"
+echo "handover_us = $handovers"
 .endc
 .end

@@ -10,12 +10,14 @@ FINGER_MAX = 10.0
 JUNCTION = 0.34
 
 # ---------------------------------------------------------------- units
-P_UNIT_W, P_UNIT_L = 2.0, 4.0
+P_UNIT_W, P_UNIT_L = 4.0, 2.0
 P_CASC_W, P_CASC_L = 4.0, 2.0
-N_UNIT_W, N_UNIT_L = 0.5, 5.0
-N_CASC_W, N_CASC_L = 2.0, 10.0
+N_UNIT_W, N_UNIT_L = 1.0, 4.0
+N_CASC_W, N_CASC_L = 4.0, 2.0
 BANK = 48
 GROUPS = [('0', 1), ('1', 15), ('2', 6), ('3', 26)]
+
+PCS_W, PCS_L = 0.6, 4.0
 
 
 def mos(kind, name, drain, gate, source, bulk, width, length, fingers=1):
@@ -35,6 +37,22 @@ def wire(name, node, value):
     return ('wire', name, node, value)
 
 
+def punit(name, drain, gate, units):
+    return mos(PMOS, name, drain, gate, 'vdd', 'vdd', units * P_UNIT_W, P_UNIT_L, units)
+
+
+def pcasc(name, drain, source, units):
+    return mos(PMOS, name, drain, 'pcs', source, 'vdd', units * P_CASC_W, P_CASC_L, units)
+
+
+def nunit(name, drain, gate, units):
+    return mos(NMOS, name, drain, gate, 'vss', 'vss', units * N_UNIT_W, N_UNIT_L, units)
+
+
+def ncasc(name, drain, source, units):
+    return mos(NMOS, name, drain, 'nk', source, 'vss', units * N_CASC_W, N_CASC_L, units)
+
+
 # ---------------------------------------------------------------- device table
 groups = []
 
@@ -42,34 +60,30 @@ groups.append(('input isolation: 100 k of rhigh a side keeps the pair off the si
     res('rhigh', 'RINP', 'o1p', 'gp', 0.5, 36.0),
     res('rhigh', 'RINN', 'o1n', 'gn', 0.5, 36.0)]))
 
-groups.append(('input pair: W/L = 5 keeps 0.1 V across it under the diode loads, 80 um^2', [
-    mos(NMOS, 'M1', 'ga', 'gp', 'ts', 'vss', 20.0, 4.0, 2),
-    mos(NMOS, 'M2', 'gb', 'gn', 'ts', 'vss', 20.0, 4.0, 2)]))
+groups.append(('input pair: W/L = 20 at 80 um^2 keeps its VGS low enough for 0.1 V across it at 1.08 V', [
+    mos(NMOS, 'M1', 'ga', 'gp', 'ts', 'vss', 40.0, 2.0, 4),
+    mos(NMOS, 'M2', 'gb', 'gn', 'ts', 'vss', 40.0, 2.0, 4)]))
 
 groups.append(('tail: 1 uA always, s1 adds 10 uA for the two fast speeds', [
     mos(NMOS, 'MT0', 'ts', 'nbias', 'vss', 'vss', 0.4, 2.0),
     mos(NMOS, 'MT1', 'ts', 'nbias', 't1', 'vss', 2.0, 1.0),
     mos(NMOS, 'MS1', 't1', 's1', 'vss', 'vss', 1.0, 0.5)]))
 
-groups.append(('diode loads: %d units each, fixed, so every mirror keeps its current density at every speed' % BANK, [
-    mos(PMOS, 'MLA', 'ga', 'ga', 'vdd', 'vdd', BANK * P_UNIT_W, P_UNIT_L, BANK),
-    mos(PMOS, 'MLB', 'gb', 'gb', 'vdd', 'vdd', BANK * P_UNIT_W, P_UNIT_L, BANK)]))
+groups.append(('diode loads: %d units each, W/L = 2 for a low VSG' % BANK, [
+    punit('MLA', 'ga', 'ga', BANK),
+    punit('MLB', 'gb', 'gb', BANK)]))
 
-groups.append(('cascode bias: 6-unit diodes hung from the loads give pca = ga - VSG, so the copies see the load VDS', [
-    mos(PMOS, 'MRA', 'pca', 'pca', 'ga', 'vdd', 6 * P_CASC_W, P_CASC_L, 6),
-    mos(NMOS, 'MRA0', 'pca', 'nbias', 'vss', 'vss', 0.15, 12.0),
-    mos(NMOS, 'MRA1', 'pca', 'nbias', 'ra', 'vss', 0.3, 2.0),
-    mos(NMOS, 'MRAS', 'ra', 's1', 'vss', 'vss', 0.3, 0.5),
-    mos(PMOS, 'MRB', 'pcb', 'pcb', 'gb', 'vdd', 6 * P_CASC_W, P_CASC_L, 6),
-    mos(NMOS, 'MRB0', 'pcb', 'nbias', 'vss', 'vss', 0.15, 12.0),
-    mos(NMOS, 'MRB1', 'pcb', 'nbias', 'rb', 'vss', 0.3, 2.0),
-    mos(NMOS, 'MRBS', 'rb', 's1', 'vss', 'vss', 0.3, 0.5)]))
-
-groups.append(('side b fold: full copy into a stacked NMOS diode, whose top sets the sink cascodes', [
-    mos(PMOS, 'MFB', 'fb', 'gb', 'vdd', 'vdd', BANK * P_UNIT_W, P_UNIT_L, BANK),
-    mos(PMOS, 'MFBC', 'nk', 'pcb', 'fb', 'vdd', BANK * P_CASC_W, P_CASC_L, BANK),
+groups.append(('side b fold: full copy into a stacked NMOS diode bank, whose top sets the sink cascodes', [
+    punit('MFB', 'xf', 'gb', BANK),
+    pcasc('MFBC', 'nk', 'xf', BANK),
     mos(NMOS, 'MNK', 'nk', 'nk', 'nd', 'vss', BANK * N_CASC_W, N_CASC_L, BANK),
-    mos(NMOS, 'MND', 'nd', 'nd', 'vss', 'vss', BANK * N_UNIT_W, N_UNIT_L, BANK)]))
+    nunit('MND', 'nd', 'nd', BANK)]))
+
+groups.append(('PMOS cascode gate: a long diode at high density leaves about 0.15 V across every PMOS copy', [
+    mos(PMOS, 'MPCS', 'pcs', 'pcs', 'vdd', 'vdd', PCS_W, PCS_L),
+    mos(NMOS, 'MPB0', 'pcs', 'nbias', 'vss', 'vss', 0.15, 12.0),
+    mos(NMOS, 'MPB1', 'pcs', 'nbias', 'pb', 'vss', 0.3, 4.0),
+    mos(NMOS, 'MPBS', 'pb', 's1', 'vss', 'vss', 0.3, 0.5)]))
 
 groups.append(('hold: the copies keep their gate voltage for 300 ns, half-size dummies cancel the switch charge', [
     mos(PMOS, 'MHP', 'gao', 'h', 'ga', 'vdd', 0.3, 0.13),
@@ -82,23 +96,28 @@ groups.append(('hold: the copies keep their gate voltage for 300 ns, half-size d
     mos(NMOS, 'MIN2', 'h', 'hb', 'vss', 'vss', 0.3, 0.13)]))
 
 
-def steering(prefix, node, dump, live, units):
-    # live switches pass to vc, dump switches take the group current to a rail
+def steering(prefix, node, units, logic, source_side):
+    # PMOS live switches on the source side, because an NMOS pass at vc has no gate drive at 1.08 V
     width, length = max(0.3, 0.2 * units), 0.3
-    items = []
-    if live == 'or':
-        items += [mos(NMOS, prefix + 'L0', 'vc', 's0', node, 'vss', width, length),
-                  mos(NMOS, prefix + 'L1', 'vc', 's1', node, 'vss', width, length),
-                  mos(PMOS, prefix + 'D0', node + 'x', 's0', node, 'vdd', width, length),
-                  mos(PMOS, prefix + 'D1', dump, 's1', node + 'x', 'vdd', width, length)]
-    elif live == 'and':
-        items += [mos(NMOS, prefix + 'L0', node + 'x', 's0', node, 'vss', width, length),
-                  mos(NMOS, prefix + 'L1', 'vc', 's1', node + 'x', 'vss', width, length),
-                  mos(PMOS, prefix + 'D0', dump, 's0', node, 'vdd', width, length),
-                  mos(PMOS, prefix + 'D1', dump, 's1', node, 'vdd', width, length)]
+    if source_side:
+        live_kind, live_gate, dump_rail = PMOS, ['sb0', 'sb1'], 'vss'
     else:
-        items += [mos(NMOS, prefix + 'L0', 'vc', 's0', node, 'vss', width, length),
-                  mos(PMOS, prefix + 'D0', dump, 's0', node, 'vdd', width, length)]
+        live_kind, live_gate, dump_rail = NMOS, ['s0', 's1'], 'vdd'
+    bulk = 'vdd' if live_kind == PMOS else 'vss'
+    items = []
+    if logic == 'or':
+        items += [mos(live_kind, prefix + 'L0', 'vc', live_gate[0], node, bulk, width, length),
+                  mos(live_kind, prefix + 'L1', 'vc', live_gate[1], node, bulk, width, length),
+                  mos(PMOS, prefix + 'D0', node + 'x', 's0', node, 'vdd', width, length),
+                  mos(PMOS, prefix + 'D1', dump_rail, 's1', node + 'x', 'vdd', width, length)]
+    elif logic == 'and':
+        items += [mos(live_kind, prefix + 'L0', node + 'x', live_gate[0], node, bulk, width, length),
+                  mos(live_kind, prefix + 'L1', 'vc', live_gate[1], node + 'x', bulk, width, length),
+                  mos(PMOS, prefix + 'D0', dump_rail, 's0', node, 'vdd', width, length),
+                  mos(PMOS, prefix + 'D1', dump_rail, 's1', node, 'vdd', width, length)]
+    else:
+        items += [mos(live_kind, prefix + 'L0', 'vc', live_gate[0], node, bulk, width, length),
+                  mos(PMOS, prefix + 'D0', dump_rail, 's0', node, 'vdd', width, length)]
     return items
 
 
@@ -107,21 +126,31 @@ LOGIC = {'1': 'or', '2': 'acq0', '3': 'and'}
 for tag, units in GROUPS:
     source_node = 'vc' if tag == '0' else 'ps' + tag
     sink_node = 'vc' if tag == '0' else 'ns' + tag
-    items = [mos(PMOS, 'MPO' + tag, 'pm' + tag, 'gao', 'vdd', 'vdd', units * P_UNIT_W, P_UNIT_L, units),
-             mos(PMOS, 'MPC' + tag, source_node, 'pca', 'pm' + tag, 'vdd', units * P_CASC_W, P_CASC_L, units),
-             mos(NMOS, 'MNO' + tag, 'nm' + tag, 'ndo', 'vss', 'vss', units * N_UNIT_W, N_UNIT_L, units),
-             mos(NMOS, 'MNC' + tag, sink_node, 'nk', 'nm' + tag, 'vss', units * N_CASC_W, N_CASC_L, units)]
+    items = [punit('MPO' + tag, 'pm' + tag, 'gao', units),
+             pcasc('MPC' + tag, source_node, 'pm' + tag, units),
+             nunit('MNO' + tag, 'nm' + tag, 'ndo', units),
+             ncasc('MNC' + tag, sink_node, 'nm' + tag, units)]
     if tag != '0':
-        items += steering('MSP' + tag, source_node, 'vss', LOGIC[tag], units)
-        items += steering('MSN' + tag, sink_node, 'vdd', LOGIC[tag], units)
+        items += steering('MSP' + tag, source_node, units, LOGIC[tag], True)
+        items += steering('MSN' + tag, sink_node, units, LOGIC[tag], False)
     speed = {'0': 'always', '1': 'acq0 or acq1', '2': 'acq0', '3': 'acq0 and acq1'}[tag]
     groups.append(('output group %s: %d units, into vc with %s, otherwise to the rails' % (tag, units, speed), items))
 
-groups.append(('speed ramps: 2.2 M of rhigh into 4 pF slews every hand-over over more than 1 us', [
-    res('rhigh', 'RF0', 'acq0', 's0', 0.5, 800.0),
+groups.append(('speed ramps: 220 k of rhigh into 4 pF slews each hand-over over about 2 us', [
+    res('rhigh', 'RF0', 'acq0', 's0', 0.5, 80.0),
     cap('CF0', 's0', 'vss', 52.0, 52.0),
-    res('rhigh', 'RF1', 'acq1', 's1', 0.5, 800.0),
+    res('rhigh', 'RF1', 'acq1', 's1', 0.5, 80.0),
     cap('CF1', 's1', 'vss', 52.0, 52.0)]))
+
+groups.append(('complement ramps for the PMOS live switches, same RC', [
+    mos(PMOS, 'MAP0', 'ab0', 'acq0', 'vdd', 'vdd', 0.6, 0.13),
+    mos(NMOS, 'MAN0', 'ab0', 'acq0', 'vss', 'vss', 0.3, 0.13),
+    res('rhigh', 'RB0', 'ab0', 'sb0', 0.5, 80.0),
+    cap('CB0', 'sb0', 'vss', 52.0, 52.0),
+    mos(PMOS, 'MAP1', 'ab1', 'acq1', 'vdd', 'vdd', 0.6, 0.13),
+    mos(NMOS, 'MAN1', 'ab1', 'acq1', 'vss', 'vss', 0.3, 0.13),
+    res('rhigh', 'RB1', 'ab1', 'sb1', 0.5, 80.0),
+    cap('CB1', 'sb1', 'vss', 52.0, 52.0)]))
 
 groups.append(('integrator: 10 pF of cap_cmim, and wiring estimates', [
     cap('CINT', 'vc', 'vss', 81.6, 81.6),

@@ -2,37 +2,34 @@
 
 ## 1 Failure
 
-The first cut left a residual offset of 2.9 mV at the input at tt, 1.6 mV at ss_cold and 12.8 mV at ff_hot with the +5 mV bench offset. Its lowest DC loop gain was 31.6 dB at tt and 19.6 dB at ff_hot, and its fast-mode transconductance was 20 uS. The bench is `signoff sim build/dev/loop.toml servo_loop --corner tt` (and the other corners), with bias_gen, preamp and servo_ota listed as cells.
+The second cut had no loop gain in fast mode at ss_cold (ugf_fast_hz 4.3 k, dc_gain_db 0.55), because its PMOS output cascodes left saturation once vc rose above about 0.53 V. Its copies' drains sat one load VSG (about 0.45 V) below the 1.08 V supply. Its NMOS live steering switches had almost no gate drive at vc near 0.7 V for the same reason. The benches are `signoff sim build/dev/f_loop.toml servo_loop --corner ss_cold --samples 0` and `signoff sim build/dev/f_ota.toml servo_ota --corner ss_cold --samples 0`.
 
-## 2 Cause
+## 2 Fix
 
-The NMOS mirror that folds side b to the output ran at the divided current, about 10 nA in normal mode. The kit's lv NMOS at that current has a VGS of 0.05 V at ff_hot and 0.13 V at tt (W/L = 2), so the diode was below weak-inversion saturation while the copy sat at about 0.45 V behind its cascode. In fast mode the same mirror carried 2.5 uA, its diode rose to 0.8 V and the copy left saturation. The division groups were switched in the diode loads, so the loads' current density moved with the speed as well.
+Every PMOS copy (the side b fold MFB and the output groups MPO) now sits behind a cascode whose gate pcs comes from a long PMOS diode (0.6/4 um) fed from nbias, with a second branch switched by s1 for the fast speeds. The diode runs at a much higher density than the cascodes, so each copy keeps about 0.15 V (ss_cold) to 0.3 V (ff_hot) across it instead of a full VSG. The loads stay plain diodes. Their ratio error against the copies is the same on both sides and cancels. The loads are 4/2 um units and the pair is W/L = 20, both for a lower VGS at 1.08 V. The NMOS fold stays a stacked-diode bank, with 1/4 um units for a higher VGS in normal mode.
 
-## 3 Fix
+The live steering switches on the source side are now PMOS, gated by complement ramps (sb0, sb1) made by an inverter and the same 2.2 MOhm and 4 pF as s0 and s1.
 
-The loads and the NMOS fold bank are now fixed banks of 48 units, and the speed is set by how many unit copies are steered into vc (1, 22, 16 and 48 units for 00, 01, 10 and 11) together with a tail of 1 uA or 11 uA. Every mirror then keeps its density in a speed, and the unit copies sit at the bank's density.
+The hold opens a switch in each copy gate line (gao, ndo) with a half-size dummy on the opposite edge. The output current is held at its value before the hit for 300 ns, which is near zero in steady state.
 
-The NMOS fold is a stacked-diode cascode mirror, so its copies see exactly the bank's VDS at any current. The PMOS copies' cascode gate comes from a six-unit diode hung from each load, which puts the copy's drain at the load's own VSG. Every bank and copy is drawn with one finger per unit, because a copy of one finger against a bank of ten-micron fingers carried 13 % (PMOS) and -49 % (NMOS) off its ratio.
+## 3 Results
 
-The hold opens a switch in each copy gate line (gao, ndo) with a half-size dummy on the opposite edge, so both output currents keep their value for 300 ns. The steering switches of the speed groups pass the group current to vc or to a rail. Their gates are driven from acq0 and acq1 through 2.2 MOhm of rhigh into 4 pF.
-
-## 4 Results
-
-The following table gives the schematic figures after the fix (`signoff sim build/dev/so_loop.toml servo_loop` and `signoff sim build/dev/so_ota.toml servo_ota`). The servo_ota stand-in still uses an aux gain of -0.15.
+The following table gives the schematic figures of this cut. The servo_ota stand-in uses an aux gain of -0.13, and servo_loop takes A1 from an operating-point step with the loop open (1.52, 1.67 and 1.35).
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
-| pm_slow_deg | 90.0 | 90.0 | 90.6 | 60 or more |
-| pm_fast_deg | 76.7 | 160.7 | 79.8 | 60 or more |
-| ugf_slow_hz | 883 | 925 | 783 | about 590 |
-| ugf_fast_hz | 198 k | 4.3 k | 168 k | 160 k or more |
-| dc_gain_db | 49.5 | 0.55 | 37.4 | 40 or more |
-| residual_mv | 0.101 | 0.028 | 0.824 | well under 0.1 |
-| gm_11_us | 92.0 | 98.0 | 81.9 | about 67 |
-| gm_00_ns | 381 | 391 | 354 | about 250 |
-| hold_charge_fc | -0.005 | -0.001 | -0.008 | 0.1 or less in magnitude |
-| vc_start_v | 0.622 | 0.363 | 0.604 | vref +- 0.3 V |
+| pm_slow_deg | 90.1 | 90.1 | 91.0 | 60 or more |
+| pm_fast_deg | 80.3 | 72.8 | 82.9 | 60 or more |
+| ugf_slow_hz | 965 | 1000 | 850 | about 590 |
+| ugf_fast_hz | 279 k | 304 k | 239 k | 160 k or more |
+| dc_gain_db | 47.2 | 49.6 | 34.5 | 40 or more |
+| residual_mv | 0.179 | 0.062 | 3.18 | well under 0.1 |
+| gm_11_us | 127 | 136 | 114 | about 67 |
+| gm_00_ns | 417 | 424 | 385 | about 250 |
+| hold_charge_fc | -0.008 | 0.003 | -0.006 | 0.1 or less in magnitude |
+| vc_start_v | 0.599 | 0.580 | 0.603 | vref +- 0.3 V |
+| handover_us | 23.7 | 36.1 | 14.1 | 1 or more |
 
-## 5 Open items
+## 4 Open items
 
-At ss_cold in fast mode the PMOS output cascodes leave saturation once vc rises above about 0.53 V, because the copies' drains sit one load VSG (about 0.45 V) below the 1.08 V supply. The loop then has no gain in fast mode. The residual at tt (0.10 mV) comes from a 0.35 % excess in the one-unit NMOS copy against the 48-finger bank (its drain is 4 mV above the bank's), and at ff_hot the normal-mode DC gain and residual are not met. The handover_us figure is not yet in the benches.
+At ff_hot the NMOS bank's VGS in normal mode is only 68 mV, so the stacked-diode copies run at about two thermal voltages of VDS. The normal-mode output resistance is then about 1 GOhm (35 dB of loop gain) and the output carries a systematic error of about 1.6 nA, which leaves 3.2 mV at the input. The tt residual of 0.18 mV has not been traced. A DC sweep of the OTA alone (build/dev/sdc.sp) also shows the normal-mode output resistance falling to 0.35 GOhm at ss_cold with vc at vref + 0.15 V.
