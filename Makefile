@@ -6,7 +6,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists logic sim check clean
+.PHONY: all netlists logic schematics sim test check clean
 
 all: netlists logic
 
@@ -28,10 +28,19 @@ build/logic/disc_ctrl.vvp: rtl/disc_ctrl.sv
 	    | { grep -v 'sorry: ifnone' || true; }
 	@test -s $@
 
-sim: netlists logic
-	signoff sim signoff/limen.toml preamp --corner tt
+# generated leaves, written to build/ so that signoff compares them with xschem/
+schematics:
+	@mkdir -p build/schematics
+	python3 tools/servo_ota_sch.py build/schematics/servo_ota.sch
+	python3 tools/thr_sch.py build/schematics
 
-check: netlists logic
+sim: netlists logic
+	signoff sim signoff/limen.toml channel --corner tt --samples 0
+
+test:
+	python3 -m pytest -q tests
+
+check: netlists logic schematics test
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

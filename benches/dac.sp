@@ -8,8 +8,8 @@ rspare  vdd    ispare 20k
 * Trip loop
 * ----------------------------------------------------------------------------
 * The bench amplifier drives the stage input until o2p - o2n is zero, so each
-* operating point sits at the trip of its code. Its output is bounded to
-* +-0.6 V differential because an unbounded loop lets the operating point
+* sweep point sits at the trip of its code. Its output is bounded to +-0.6 V
+* differential because an unbounded loop lets the first operating point
 * settle at a false solution tens of volts away.
 vcm     cm     0      {vdd-0.24}
 bloopp  sp     0      v = v(cm) + 0.3*tanh(4e4*(v(o2n) - v(o2p)))
@@ -44,27 +44,37 @@ rdec    decs   dec    1k
 rdecb   decbs  decb   1k
 
 * ----------------------------------------------------------------------------
-* Threshold code lines
+* Code decoder
 * ----------------------------------------------------------------------------
-vt14    t14s   0      0
-vt13    t13s   0      0
-vt12    t12s   0      0
-vt11    t11s   0      0
-vt10    t10s   0      0
-vt9     t9s    0      0
-vt8     t8s    0      0
-vt7     t7s    0      0
-vt6     t6s    0      0
-vt5     t5s    0      0
-vt4     t4s    0      0
-vt3     t3s    0      0
-vt2     t2s    0      0
-vt1     t1s    0      0
-vt0     t0s    0      0
-vb3     b3s    0      0
-vb2     b2s    0      0
-vb1     b1s    0      0
-vb0     b0s    0      0
+* The code is a swept voltage, and every line ramps linearly across the code
+* interval before the one where it changes, so integer codes see clean levels.
+* The sweep takes 50 points per code (24 mV of line a step) because Newton
+* from the previous point often fails for steps of 60 mV or more, and every
+* failure falls back to a gmin-stepping operating point.
+.func bit(m, w) {floor(m/w) - 2*floor(m/(2*w))}
+.func ramp(c, w) {bit(floor(c), w) + (c - floor(c))*(bit(floor(c) + 1, w) - bit(floor(c), w))}
+
+vcode   code   0      0
+bt14    t14s   0      v = v(vdd)*min(max(v(code) - 239, 0), 1)
+bt13    t13s   0      v = v(vdd)*min(max(v(code) - 223, 0), 1)
+bt12    t12s   0      v = v(vdd)*min(max(v(code) - 207, 0), 1)
+bt11    t11s   0      v = v(vdd)*min(max(v(code) - 191, 0), 1)
+bt10    t10s   0      v = v(vdd)*min(max(v(code) - 175, 0), 1)
+bt9     t9s    0      v = v(vdd)*min(max(v(code) - 159, 0), 1)
+bt8     t8s    0      v = v(vdd)*min(max(v(code) - 143, 0), 1)
+bt7     t7s    0      v = v(vdd)*min(max(v(code) - 127, 0), 1)
+bt6     t6s    0      v = v(vdd)*min(max(v(code) - 111, 0), 1)
+bt5     t5s    0      v = v(vdd)*min(max(v(code) - 95, 0), 1)
+bt4     t4s    0      v = v(vdd)*min(max(v(code) - 79, 0), 1)
+bt3     t3s    0      v = v(vdd)*min(max(v(code) - 63, 0), 1)
+bt2     t2s    0      v = v(vdd)*min(max(v(code) - 47, 0), 1)
+bt1     t1s    0      v = v(vdd)*min(max(v(code) - 31, 0), 1)
+bt0     t0s    0      v = v(vdd)*min(max(v(code) - 15, 0), 1)
+bb3     b3s    0      v = v(vdd)*ramp(v(code), 8)
+bb2     b2s    0      v = v(vdd)*ramp(v(code), 4)
+bb1     b1s    0      v = v(vdd)*ramp(v(code), 2)
+bb0     b0s    0      v = v(vdd)*ramp(v(code), 1)
+
 rt14    t14s   t14    1k
 rt13    t13s   t13    1k
 rt12    t12s   t12    1k
@@ -87,69 +97,51 @@ rb0     b0s    b0     1k
 
 .control
 set num_threads=1
-save o1p o1n vdd
-op
-let supply = v(vdd)
-set supplyv = "$&supply"
+save o1p o1n o2p o2n
 setplot new
 set results = $curplot
-let vsupply = $supplyv
-let trips = vector(256)*0
-let stored = 0
+dc vcode 0 255.001 0.02
 
-* code sweep
-let code = 0
-while code < 256
-  let msb = floor(code/16)
-  let lsb = code - 16*msb
-  let i = 0
-  while i < 15
-    let level = vsupply*(i lt msb)
-    alter vt$&i dc = $&level
-    let i = i + 1
-  end
-  let i = 0
-  while i < 4
-    let level = vsupply*(floor(lsb/2^i) - 2*floor(lsb/2^(i+1)))
-    alter vb$&i dc = $&level
-    let i = i + 1
-  end
-
-  op
-  strcmp same $curplot $results
-  if $same ne 0
-    let trip = v(o1p) - v(o1n)
-    set tripv = "$&trip"
-    set opplot = $curplot
-    setplot $results
-    destroy $opplot
-    let trips[code] = $tripv
-    let stored = stored + 1
-  end
-  let code = code + 1
+* sweep check, every 50th point is an integer code
+let points = 0
+let settled = 0
+strcmp same $curplot $results
+if $same ne 0
+  let sweep = v(o1p) - v(o1n)
+  let points = length(sweep)
+  let settled = vecmax(abs(v(o2p) - v(o2n))) lt 1e-3
 end
 
 * end-point fit
-let lsbv    = (trips[255] - trips[0])/255
-let steps   = trips[1,255] - trips[0,254]
-let dnl     = steps/lsbv - 1
-let inl     = (trips - trips[0])/lsbv - vector(256)
-let dnlmax  = vecmax(abs(dnl))
-let inlmax  = vecmax(abs(inl))
-let reverse = mean(steps le 0)*255
-let trip64  = trips[64]*1000
-let trip255 = trips[255]*1000
-let lsbmv   = lsbv*1000
-
-if stored = 256 and lsbv > 0
-  echo "dnl_lsb = $&dnlmax"
-  echo "inl_lsb = $&inlmax"
-  echo "reversals = $&reverse"
-  echo "trip_64_mv = $&trip64"
-  echo "trip_255_mv = $&trip255"
-  echo "lsb_mv = $&lsbmv"
+if points = 12751 and settled
+  let trips = vector(256)
+  let code = 0
+  while code < 256
+    let trips[code] = sweep[50*code]
+    let code = code + 1
+  end
+  let lsbv    = (trips[255] - trips[0])/255
+  let steps   = trips[1,255] - trips[0,254]
+  let dnl     = steps/lsbv - 1
+  let inl     = (trips - trips[0])/lsbv - vector(256)
+  let dnlmax  = vecmax(abs(dnl))
+  let inlmax  = vecmax(abs(inl))
+  let reverse = mean(steps le 0)*255
+  let trip64  = trips[64]*1000
+  let trip255 = trips[255]*1000
+  let lsbmv   = lsbv*1000
+  if lsbv gt 0
+    echo "dnl_lsb = $&dnlmax"
+    echo "inl_lsb = $&inlmax"
+    echo "reversals = $&reverse"
+    echo "trip_64_mv = $&trip64"
+    echo "trip_255_mv = $&trip255"
+    echo "lsb_mv = $&lsbmv"
+  else
+    echo "dac: non-positive LSB, no figures"
+  end
 else
-  echo "dac: $&stored of 256 operating points converged, no figures"
+  echo "dac: $&points of 12751 sweep points converged or the loop did not settle, no figures"
 end
 .endc
 .end

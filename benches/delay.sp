@@ -31,7 +31,9 @@ bvd    vd     0      v = v(inp) - v(inn)
 set num_threads=1
 save out vd vdd @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
 + @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
-option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
+* operating point. It is about a thousand times the OTA's output resistance.
+option method=gear reltol=1e-4 rshunt=1e12
 
 op
 let base = v(vd)

@@ -39,7 +39,9 @@ bvd    vd     0      v = v(inp) - v(inn)
 .control
 set num_threads=1
 save out vd vdd
-option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
+* operating point. It is about a thousand times the OTA's output resistance.
+option method=gear reltol=1e-4 rshunt=1e12
 
 * code 15, then code 0; figures live in variables because each run opens a new plot
 set width0 = -999

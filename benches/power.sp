@@ -26,7 +26,9 @@ xsrc   vdiff  inp inn shaper_port
 .control
 set num_threads=1
 save vdd vdd#branch out
-option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
+* operating point. It is about a thousand times the OTA's output resistance.
+option method=gear reltol=1e-4 rshunt=1e12
 tran 2n 11u
 
 * four whole periods; the spare output's 5 uA is counted, the code lines' are not

@@ -4,71 +4,12 @@
 # ----------------------------------------------------------------------------
 import sys
 
-HEAD = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+from schematic import Sheet
 
 
-def fmt(v):
-    s = ("%.4f" % v).rstrip("0").rstrip(".")
-    return s
-
-
-class Sheet:
-    def __init__(self, banner):
-        self.lines = [HEAD.rstrip("\n")]
-        self.lab = 0
-        self.lines.append("T {%s} -400 -1000 0 0 0.4 0.4 {}" % banner)
-
-    def text(self, x, y, s):
-        self.lines.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (s, x, y))
-
-    def pin(self, x, y, net, flip):
-        self.lab += 1
-        self.lines.append("C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" % (x, y, flip, self.lab, net))
-
-    def mos(self, kind, name, x, y, d, g, s, b, w, l, ng=1):
-        wf = w / ng
-        area = w * 0.34
-        perim = 2 * (w + 0.34 * ng)
-        sym = "sg13g2_pr/sg13_lv_%s.sym" % kind
-        self.lines.append(
-            "C {%s} %d %d 0 0 {name=%s l=%su w=%su ng=%d m=1 model=sg13_lv_%s spiceprefix=X\n"
-            "format=\"@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd\"\n"
-            "as=%sp ad=%sp ps=%su pd=%su}"
-            % (sym, x, y, name, fmt(l), fmt(w), ng, kind, fmt(area), fmt(area), fmt(perim), fmt(perim)))
-        if kind == "nmos":
-            self.pin(x + 20, y - 30, d, 1)
-            self.pin(x + 20, y + 30, s, 1)
-        else:
-            self.pin(x + 20, y - 30, s, 1)
-            self.pin(x + 20, y + 30, d, 1)
-        self.pin(x - 20, y, g, 0)
-        self.pin(x + 20, y, b, 1)
-
-    def res(self, name, x, y, a, b, w, l):
-        self.lines.append(
-            "C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%su l=%su model=rppd body=vss spiceprefix=X b=0 m=1}"
-            % (x, y, name, fmt(w), fmt(l)))
-        self.pin(x, y - 30, a, 0)
-        self.pin(x, y + 30, b, 0)
-
-    def cpara(self, name, x, y, a, b, c):
-        self.lines.append(
-            "C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X}"
-            % (x, y, name, c))
-        self.pin(x, y - 30, a, 0)
-        self.pin(x, y + 30, b, 0)
-
-    def inverter(self, name, x, y, a, z, wn=0.5, wp=1.0):
-        self.mos("pmos", "MP" + name, x, y, z, a, "vdd", "vdd", wp, 0.13)
-        self.mos("nmos", "MN" + name, x, y + 90, z, a, "vss", "vss", wn, 0.13)
-
-    def ports(self, entries):
-        for i, (kind, net) in enumerate(entries):
-            self.lines.append("C {%s.sym} -500 %d 0 0 {name=p%d lab=%s}" % (kind, 200 + 20 * i, i + 1, net))
-
-    def write(self, path):
-        with open(path, "w") as f:
-            f.write("\n".join(self.lines) + "\n")
+def inverter(sheet, name, x, y, a, z, wn=0.5, wp=1.0):
+    sheet.mos("pmos", "MP" + name, x, y, z, a, "vdd", "vdd", wp, 0.13)
+    sheet.mos("nmos", "MN" + name, x, y + 90, z, a, "vss", "vss", wn, 0.13)
 
 
 # ----------------------------------------------------------------------------
@@ -82,16 +23,16 @@ def thr_stage(p):
     s.mos("nmos", "MINN", -100, -820, "o2p", "o1n", "isn", "vss", p["wpair"], p["lpair"], p["ngpair"])
 
     s.text(100, -940, "loads: 5.3 k, 0.16 V drop at 30 uA, leaves VDS for the high side at code 255 and ff_hot")
-    s.res("RLP", 150, -820, "vdd", "o2p", p["wload"], p["lload"])
-    s.res("RLN", 300, -820, "vdd", "o2n", p["wload"], p["lload"])
+    s.res("rppd", "RLP", 150, -820, "vdd", "o2p", p["wload"], p["lload"])
+    s.res("rppd", "RLN", 300, -820, "vdd", "o2n", p["wload"], p["lload"])
 
     s.text(500, -940, "estimated wire and driver routing")
-    s.cpara("CWP", 550, -820, "o2p", "vss", "20f")
-    s.cpara("CWN", 650, -820, "o2n", "vss", "20f")
+    s.wire("CWP", 550, -820, "o2p", "vss", "20f")
+    s.wire("CWN", 650, -820, "o2n", "vss", "20f")
 
     s.text(-400, -700, "degeneration: R_T = 2 k a half, sets the trip at 2 n I R_T")
-    s.res("RTP", -300, -600, "isp", "itail", p["wdeg"], p["ldeg"])
-    s.res("RTN", -100, -600, "isn", "itail", p["wdeg"], p["ldeg"])
+    s.res("rppd", "RTP", -300, -600, "isp", "itail", p["wdeg"], p["ldeg"])
+    s.res("rppd", "RTN", -100, -600, "isn", "itail", p["wdeg"], p["ldeg"])
 
     s.text(100, -700, "tail: 60 uA, W cut from 12 um because VDS near 0.65 V adds about 25 % over the diode")
     s.mos("nmos", "MTAIL", 150, -600, "itail", "nbias", "vss", "vss", p["wtail"], 1.0, p["ngtail"])
@@ -125,7 +66,7 @@ def thr_stage(p):
 
     s.text(-400, 600, "hysteresis bit complements, minimum inverters")
     for i in range(4):
-        s.inverter("HI%d" % i, -300 + 200 * i, 700, "hys%d" % i, "hysb%d" % i)
+        inverter(s, "HI%d" % i, -300 + 200 * i, 700, "hys%d" % i, "hysb%d" % i)
 
     s.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "o1p"), ("ipin", "o1n"),
              ("opin", "o2p"), ("opin", "o2n"), ("iopin", "isp"), ("iopin", "isn"),
@@ -162,7 +103,7 @@ def thr_dac(p):
         s.mos("nmos", "MNS" + bit.upper(), x, y + 200, "isn", bit, "na_" + bit, "vss", wsw / 2, 0.13)
         s.mos("nmos", "MNT" + bit.upper(), x + 120, y + 200, "itail", bit + "_b", "na_" + bit, "vss", wsw / 2, 0.13)
         s.mos("nmos", "MN" + bit.upper(), x, y + 290, "na_" + bit, "nref", "vss", "vss", wu * wt, lu, wt)
-        s.inverter("I" + bit.upper(), x, y + 400, bit, bit + "_b")
+        inverter(s, "I" + bit.upper(), x, y + 400, bit, bit + "_b")
 
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "isp"), ("iopin", "isn"), ("iopin", "itail")]
     ports += [("ipin", "t%d" % k) for k in range(14, -1, -1)]

@@ -1,0 +1,183 @@
+===============================
+limen channel: design review
+===============================
+
+1 Scope
+=======
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. Each finding below is a concrete case that breaks the plan, the fix taken into the architecture, and the test or run that covers it now. A finding marked *not yet covered* names the part that is still missing. Figures quoted as covered come from ``signoff sim signoff/limen.toml BENCH --corner tt`` on the schematic unless stated.
+
+2 First review
+==============
+
+The first review found the following cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold a short-channel input pair at 0.60 V common mode leaves its split tails with no headroom, so the preamplifier has no defined gain.
+     - high
+     - Input common mode 0.70 V and a pair of L = 0.5 um.
+     - threshold bench prints tail_margin_mv (137 mV at tt); delay bench prints overload_tail_margin_mv.
+   * - R2
+     - A locally cross-coupled pair on a small tail never folds, so rising and falling trips coincide at hysteresis code 15.
+     - high
+     - Hysteresis current steered across the degeneration by the decision; the cross-coupled pair only adds gain.
+     - hysteresis bench, hys_top_mv = 18.6 mV at tt (schematic). The extracted row waits for the drawn core.
+   * - R3
+     - The output driver's offset was left out of the spread, and a fast driver pair alone adds about 1.9 mV at the input.
+     - high
+     - A low-offset gain stage heads the driver; spread and delay are one budget.
+     - threshold_spread (30 samples, three corners) and delay_20fc.
+   * - R4
+     - A plain gm-C output gives a DC loop gain well below 1, so most of the preamplifier offset stays.
+     - high
+     - Cascoded output for a DC loop gain of at least 100 in every speed, auxiliary range 30 mV at the input.
+     - servo_loop prints dc_gain_db and residual_mv; threshold_spread.
+   * - R5
+     - Clipped 80 fC hits at 400 kHz leave a positive-lobe deficit that the servo turns into a rate-dependent baseline shift.
+     - medium
+     - Integrator held from each leading edge for about 300 ns.
+     - channel bench (baseline_mv with 80 fC hits); baseline_shift on the model, not yet covered (model not built).
+   * - R6
+     - Hits during fast acquisition move the baseline by millivolts, and a released blank mid-hit gives a late edge.
+     - high
+     - Hold in every speed, medium speed last, blank released only with the decision low, reacquire port.
+     - channel bench from the supply ramp with 80 fC hits (errors, acquire_us). The hand-over cases are not yet covered.
+   * - R7
+     - Code 255 needs more than the preamplifier's swing, so high codes never fire.
+     - high
+     - Larger load drop, checked at ss_cold.
+     - preamp bench clip_mv (475 mV at tt); threshold_range bench not yet built.
+   * - R8
+     - Hysteresis above the threshold holds the output high after a small pulse.
+     - medium
+     - disc_ctrl limits hysteresis to the threshold less 2 mV.
+     - not yet covered (the limit is not built).
+   * - R9
+     - Large matched gates on the preamplifier node add 0.7 to 1 ns at ss_cold.
+     - high
+     - The servo senses through about 100 kOhm of rhigh; the stage's area is in the delay budget.
+     - delay bench (delay_20fc_ns 3.67 ns at tt, not met).
+   * - R10
+     - Split-tail current mismatch and the DAC's shared reference mirror were missing from the spread budget.
+     - high
+     - Both budget lines added, with a single tail between two degeneration halves.
+     - threshold_spread (30 samples).
+   * - R11
+     - A plain pair at 1 uA gives 7 us instead of a slow servo, and degenerating it converts current mismatch into offset.
+     - medium
+     - Output current divided, bypassed in the fast speeds.
+     - servo_loop prints ugf_slow_hz and ugf_fast_hz.
+
+3 Second review
+===============
+
+The second review, and three further readings of the revised plan, found the following cases. S1 to S4 are the four cases of the second review's own list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A stage gain of 5 and the full threshold range do not fit 1.08 V, and with buildable loads the driver's offset breaks the spread.
+     - high
+     - A1 = 1.5, a gain stage at the head of out_driver, loads sized for code 255.
+     - threshold_spread, threshold_range (not yet built), dac rows.
+   * - S2
+     - At code 255 the preamplifier clips at the trip level, so a channel 1 % off never fires.
+     - high
+     - Clipped output at least 1.2 times the code-255 trip at every corner.
+     - preamp clip_mv (475 mV against a 358 mV trip at tt); clip_margin_pct and errors_255 not yet built.
+   * - S3
+     - A pulse below a code-192 threshold straddling the fast-to-medium hand-over leaves a baseline error that outlasts acquisition.
+     - medium
+     - Four speeds with slewed hand-overs.
+     - not yet covered (model and hand-over cases not built).
+   * - S4
+     - If the hold followed the blanked output, no hit would be held during acquisition.
+     - medium
+     - Hold taken from the decision before blanking.
+     - channel bench with 80 fC hits from power-up; out_driver bench checks the hold during acq = 11.
+   * - R12
+     - A high-impedance stage output with a large driver pair puts a 2.4 ns pole at ss_cold.
+     - high
+     - Superseded by R18.
+     - delay_20fc.
+   * - R13
+     - Abrupt speed hand-overs leave straddle residues near 0.3 mV at 20 us.
+     - high
+     - Every hand-over slewed over at least 1 us; phases sized with the model.
+     - servo_ota bench handover_us; model cases not yet covered.
+   * - R14
+     - At code 255 and 1.08 V the stage loads drop too much for the driver's tail.
+     - medium
+     - Superseded by R17 (load current independent of the code).
+     - thr_stage bench vds_margin_mv at code 255.
+   * - R15
+     - The auxiliary gain was not rescaled after A1 changed.
+     - medium
+     - G_aux = 0.15, g_ota restated for every speed.
+     - preamp aux_gain (-0.13 at tt); servo_loop dc_gain_db.
+   * - R16
+     - A hold switch that injects 1 fC a hit moves the baseline by about 1 mV at 400 kHz.
+     - high
+     - Hold made inside the OTA, under 0.1 fC a hit.
+     - servo_ota bench hold_charge_fc.
+   * - R17
+     - A threshold current into one load unbalances the pair, so the trip carries a VGS difference and code 255 lands above the clip.
+     - high
+     - Threshold and hysteresis currents flow across the degeneration, each DAC cell a PMOS source and an NMOS sink in series.
+     - threshold_code64 (59.7 mV at tt); dac rows.
+   * - R18
+     - The delay table left out Miller and drain capacitance, about 4 ns in all at ss_cold.
+     - high
+     - R_T = 2 kOhm a half, 1.9 kOhm preamplifier load, 5.3 kOhm stage load, table recomputed.
+     - delay_20fc (not met at tt on the first cut).
+   * - R19
+     - A cross-coupled pair at hysteresis code 0 adds its own offset, and the regenerating stage was missing from the spread table.
+     - high
+     - The cross-coupled tail follows the hysteresis code, so it carries nothing at code 0.
+     - threshold_spread at hysteresis code 0; hysteresis bench.
+   * - R20
+     - At ff_hot and code 255 the stage's high side enters triode.
+     - medium
+     - Load drop of at most about 0.16 V, checked at ff_hot.
+     - thr_stage bench vds_margin_mv at ff_hot.
+   * - R21
+     - The driver needs more current than budgeted, and the power sum missed the hysteresis currents.
+     - medium
+     - Driver sized from gm/I, every standing current in the sum.
+     - power_typical (674 uW at tt on the first cut, not met).
+   * - R22
+     - gm/I at ff_hot is lower than assumed, so A2 is 1.3 and the spread reaches 1.03 mV.
+     - high
+     - A2 taken as 1.3, the regenerating pair enlarged, budgets recomputed.
+     - threshold_spread at ff_hot.
+   * - R23
+     - A driver gain of 4 into 3 kOhm is beyond weak inversion at 30 uA a side.
+     - high
+     - Gain of about 3 with about 4 kOhm loads.
+     - out_driver bench a3 (2.2 at tt, 1.8 at ff_hot).
+   * - R24
+     - 24 flip-flops clocked at 40 MHz take most of the power margin.
+     - medium
+     - disc_ctrl gates its clock once acquisition has ended.
+     - rtl/disc_ctrl.sv uses the kit's clock-gate cell; the flow's power report is not yet run.
+   * - R25
+     - With series DAC cells no single branch current equals the threshold, so a current read misses DNL.
+     - medium
+     - The dac bench finds each trip by holding the stage output differential at zero.
+     - dac bench.

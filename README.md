@@ -1,30 +1,48 @@
 # limen
 
-limen is a leading-edge timing discriminator for one channel of a drift-tube muon readout chip on IHP SG13G2. A continuous gm-C offset servo around the preamplifier removes the offsets of the preamplifier and the shaper, so the channel-to-channel threshold spread is set without trim. The threshold and the hysteresis are injected after the servoed stage.
+limen is the leading-edge timing discriminator of one channel of a drift-tube muon readout chip on IHP SG13G2. It compares the shaper's differential bipolar pulse with an 8-bit threshold and gives one CMOS pulse per hit to a TDC input. A continuous gm-C offset servo around the preamplifier removes the offsets of the preamplifier and of the shaper while hits arrive, so the channel-to-channel threshold spread is set without trim. The threshold and the hysteresis are injected after the servoed stage, where the servo never sees them.
 
 ```
- inp/inn --> preamp (A1 = 2) --> thr_stage --> out_driver --> out (30 fF)
-                ^ aux pair   |      ^ thr_dac, hysteresis       |
-                +- servo_ota <------+--------------- hold -------+
-                   (cap_cmim, acq[1:0] from disc_ctrl)
+            +-----------+  o1p/o1n   +---------------+  o2p/o2n  +------------+
+ inp/inn -->|  preamp   |----------->|   thr_stage   |---------->| out_driver |--> out (30 fF)
+ (shaper)   | A1 = 1.5  |     |      | DAC current   |<----------| gain stage |
+            +-----------+     |      | across R_T    |  dec/decb | to CMOS,   |
+               ^ aux pair     |      | hysteresis    |           | blank, hold|
+               | vc        rhigh     +---------------+               |
+            +-----------+            ^        ^ hys[3:0]         hold |
+            | servo_ota |<---------------------------------------------+
+            | cap_cmim  |       +---------+
+            +-----------+       | thr_dac |  thr_t[14:0] thr_b[3:0]
+               ^ acq[1:0]       +---------+
+            +----------------------------------------------------------+
+            | disc_ctrl: code registers, thermometer decode,           |
+            | acquisition sequencer, clock gate     clk rst_n load     |
+            +----------------------------------------------------------+
+            bias_gen: ibias (10 uA from the bench) to every block
 ```
 
-## 1 Status
+## 1 Design
 
-Only the preamplifier leaf is built. The other five leaves, the SPICE top `limen_channel`, the logic `disc_ctrl`, every bench of the specification, the model, the flow and the layout are not built yet. Each of them stands in signoff/pending with its reason, and so does every row of the specification.
+The leaves are xschem schematics in `xschem/` (three of them written by the generators in `tools/`, as their banners say), the analog top `limen_channel` is SPICE in `spice/`, and the logic `disc_ctrl` is SystemVerilog in `rtl/`. Benches are plain ngspice decks in `benches/`, and `measure/` holds the Python that reads the channel bench's waveforms.
 
 ## 2 Results
 
-The following table lists every figure measured so far, each from `signoff sim signoff/limen.toml preamp --corner CORNER` on the schematic.
+The following table gives every figure measured so far, on the schematic at the typical corner (1.2 V, 27 C), each from `signoff sim signoff/limen.toml BENCH --corner tt --samples 0`. Rows that are not met stand in `signoff/pending` with their reasons.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| preamp.gain | 2.05 | 2.31 | 1.77 | 1.8 to 2.2 (project row) |
-| preamp.load_drop_mv | 333 | 364 | 302 | none |
-| preamp.swing_mv | 566 | 622 | 503 | none |
+| Figure | Bench | tt | Limit |
+|---|---|---|---|
+| Missed hits and extra edges from power-up | channel | 0 | 0 |
+| Threshold at code 64 | threshold | 59.7 mV | 45 to 75 mV |
+| Delay at 20 fC | delay | 3.67 ns | at most 3 ns |
+| Walk, 20 fC less 80 fC | delay | 0.63 ns | at most 1.2 ns |
+| Hysteresis at code 15 | hysteresis | 18.6 mV | 14 to 26 mV |
+| Hysteresis at code 0 | hysteresis | -0.28 mV | reported |
+| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 674 uW | at most 650 uW |
+| Servo phase margin, normal and fast | servo_loop | 90 and 80 deg | at least 60 deg |
+| Preamplifier gain A1 | preamp | 1.52 | 1.35 to 1.65 (project row) |
 
 ## 3 Use
 
-The tools are those of the chip machine: xschem, ngspice, the IHP SG13G2 kit under $PDK_ROOT and `signoff`. signoff is the project's sign-off tool and must be installed. Only a last line of SIGNOFF PASS from it is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The tools are those of the chip machine: xschem, ngspice with its Icarus co-simulation, Icarus Verilog, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest, and `signoff`. signoff is the project's sign-off tool and must be installed. Only a last line of SIGNOFF PASS from it is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`make sim` builds the netlists and prints the preamplifier's figures at the typical corner. The whole channel is not built yet. `make check` builds the netlists and runs `signoff run` on every configuration in signoff/, which is the project's test command.
+`make sim` builds the netlists and the logic, then runs the whole channel with disc_ctrl from a supply ramp at the typical corner and prints its figures. `make check` is the test command: it runs the pytest suite and then `signoff run` on every configuration in `signoff/`.
