@@ -52,7 +52,7 @@ def op_deck(text):
         raise MeasureError(f"the deck has no logic output nodes {missing}")
     kept += [f"vheld_{node} {node} 0 {{vdd}}" for node in HELD_HIGH]
     kept += [f"vheld_{node} {node} 0 0" for node in HELD_LOW]
-    kept += [".control", "set num_threads=1", "op",
+    kept += [".control", "set num_threads=1", "option rshunt=1e12", "op",
              "let o1 = v(o1d)", "let vd = v(vd)",
              'echo "o1_base_v = $&o1"', 'echo "vd_base_v = $&vd"', ".endc", ".end"]
     return "\n".join(kept) + "\n"
