@@ -119,6 +119,9 @@ foreach mode 00 01 10 11
   end
   destroy all
   op
+  let rmode = 1000*(v(o1p) - v(o1n))/$a1s
+  set rnow = "$&rmode"
+  set res$mode = "$&rmode"
   ac dec 20 1m 100meg
   let tloop = -v(vco)/v(vca)
   let tmag = db(tloop)
@@ -133,11 +136,15 @@ foreach mode 00 01 10 11
   if gdc < $gdcmin
     set gdcmin = "$&gdc"
   end
-  echo "info: mode $mode ugf $&ugf pm $&pm gdc $&gdc"
+  echo "info: mode $mode ugf $&ugf pm $&pm gdc $&gdc residual $rnow"
 end
 
 echo "info: preamp gain $a1s"
 echo "residual_mv = $resids"
+echo "residual_00_mv = $res00"
+echo "residual_01_mv = $res01"
+echo "residual_10_mv = $res10"
+echo "residual_11_mv = $res11"
 echo "pm_slow_deg = $pm00"
 echo "ugf_slow_hz = $ugf00"
 echo "pm_fast_deg = $pm11"

@@ -28,7 +28,7 @@ bvd    vd     0      v = v(inp) - v(inn)
 
 .control
 set num_threads=1
-save out vd vdd @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
+save out vd vdd xdut.o1p xdut.o1n @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
 + @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
 * A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
 * operating point. It is about a thousand times the OTA's output resistance.
@@ -37,6 +37,8 @@ option method=gear reltol=1e-4 rshunt=1e12
 * baseline and tail margin
 op
 let base = v(vd)
+let o1off = 1000*(v(xdut.o1p) - v(xdut.o1n))
+set o1offv = "$&o1off"
 let mtp  = @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
 let mtn  = @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
 let tailm = 1000*min(mtp, mtn)
@@ -54,5 +56,6 @@ if tedge > 0
   echo "thr_mv = $&thr"
 end
 echo "tail_margin_mv = $tailv"
+echo "o1_offset_mv = $o1offv"
 .endc
 .end

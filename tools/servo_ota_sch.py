@@ -12,9 +12,10 @@ JUNCTION = 0.34
 # ---------------------------------------------------------------- units
 P_UNIT_W, P_UNIT_L = 4.0, 2.0
 P_CASC_W, P_CASC_L = 4.0, 2.0
-N_UNIT_W, N_UNIT_L = 1.0, 4.0
-N_CASC_W, N_CASC_L = 4.0, 2.0
+N_UNIT_W, N_UNIT_L = 0.2, 18.0
+N_CASC_W, N_CASC_L = 0.5, 6.0
 BANK = 48
+REPLICA = 4
 GROUPS = [('0', 1), ('1', 15), ('2', 6), ('3', 26)]
 
 PCS_W, PCS_L = 0.6, 4.0
@@ -73,11 +74,15 @@ groups.append(('diode loads: %d units each, W/L = 2 for a low VSG' % BANK, [
     punit('MLA', 'ga', 'ga', BANK),
     punit('MLB', 'gb', 'gb', BANK)]))
 
-groups.append(('side b fold: full copy into a stacked NMOS diode bank, whose top sets the sink cascodes', [
+groups.append(('side b fold: full copy into a long NMOS diode bank, W/L = 0.011 for about 0.15 V of VGS at ff_hot', [
     punit('MFB', 'xf', 'gb', BANK),
-    pcasc('MFBC', 'nk', 'xf', BANK),
-    mos(NMOS, 'MNK', 'nk', 'nk', 'nd', 'vss', BANK * N_CASC_W, N_CASC_L, BANK),
+    pcasc('MFBC', 'nd', 'xf', BANK),
     nunit('MND', 'nd', 'nd', BANK)]))
+
+groups.append(('sink cascode gate: a %d-unit replica stack, so the fold cascode keeps its headroom in fast mode at ss_cold' % REPLICA, [
+    punit('MRP', 'nk', 'gb', REPLICA),
+    mos(NMOS, 'MRK', 'nk', 'nk', 'nr', 'vss', REPLICA * N_CASC_W, N_CASC_L, REPLICA),
+    nunit('MRD', 'nr', 'nr', REPLICA)]))
 
 groups.append(('PMOS cascode gate: a long diode at high density leaves about 0.15 V across every PMOS copy', [
     mos(PMOS, 'MPCS', 'pcs', 'pcs', 'vdd', 'vdd', PCS_W, PCS_L),
