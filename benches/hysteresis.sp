@@ -7,7 +7,7 @@
 .include $ROOT/benches/shaper.inc
 .include $ROOT/benches/codes.inc
 
-.param hyson=1
+.param hyson=0
 
 vdd    vdd    0      {vdd}
 iib    vdd    ibias  10u
@@ -43,13 +43,13 @@ save out vd vdd
 * operating point. It is about a thousand times the OTA's output resistance.
 option method=gear reltol=1e-4 rshunt=1e12
 
-* code 15, then code 0; figures live in variables because each run opens a new plot
+* code 0, then code 15; figures live in variables because each run opens a new plot
 set width0 = -999
 set width1 = -999
 let run = 0
 while run < 2
   if run = 1
-    alterparam hyson=0
+    alterparam hyson=1
     reset
   end
   op
@@ -74,8 +74,8 @@ while run < 2
 end
 
 if $width0 > -900 and $width1 > -900
-  echo "hys_top_mv = $width0"
-  echo "hys_zero_mv = $width1"
+  echo "hys_zero_mv = $width0"
+  echo "hys_top_mv = $width1"
 end
 .endc
 .end

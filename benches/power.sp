@@ -12,7 +12,14 @@ iib    vdd    ibias  10u
 rspare vdd    ispare 20k
 
 xcodes vdd t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
-+      h3 h2 h1 h0 a1 a0 code_lines thr=64 hys=15 acq=0
++      hz3 hz2 hz1 hz0 a1 a0 code_lines thr=64 hys=0 acq=0
+
+* hysteresis code 15 applied after the operating point, as in the hysteresis bench
+vhys   hs     0      pwl(0 0 0.5u 0 0.6u {vdd})
+rh3    hs     h3     1k
+rh2    hs     h2     1k
+rh1    hs     h1     1k
+rh0    hs     h0     1k
 xdut   vdd 0 inp inn ibias t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 +      b3 b2 b1 b0 h3 h2 h1 h0 a1 a0 out ispare limen_channel
 cout   out    0      30f

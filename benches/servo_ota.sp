@@ -45,11 +45,35 @@ rforce fc     vc     1e13
 
 xdut   vdd 0 o1p o1n vc vref acq1 acq0 hold nbias pbias servo_ota
 
+* ----------------------------------------------------------------------------
+* Front end at rest for the hand-over kicks
+* ----------------------------------------------------------------------------
+vkp    ksp    0      dc 0.7025
+vkn    ksn    0      dc 0.6975
+rkp    ksp    kinp   1k
+rkn    ksn    kinn   1k
+ckp    kinp   0      0.1p
+ckn    kinn   0      0.1p
+
+xkpre  vdd 0 kinp kinn ko1p ko1n kvc vref nbias preamp
+ckgp   ko1p   0      60f
+ckgn   ko1n   0      60f
+
+* acq steps 11, 10, 01, 00 at 3, 6 and 16 us
+vka1   ka1s   0      dc {vdd} pwl(0 {vdd} 6u {vdd} 6.001u 0)
+vka0   ka0s   0      dc {vdd} pwl(0 {vdd} 3u {vdd} 3.001u 0 6u 0 6.001u {vdd} 16u {vdd} 16.001u 0)
+rka1   ka1s   kacq1  1k
+rka0   ka0s   kacq0  1k
+rkhold khold  0      1k
+
+xkick  vdd 0 ko1p ko1n kvc vref kacq1 kacq0 khold nbias pbias servo_ota
+
 .options reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear
+.option rshunt=1e12
 
 .control
 set num_threads=1
-save v(vc) v(vref) v(vdd) i(vforce) i(vdd) v(xdut.s0)
+save v(vc) v(vref) v(vdd) i(vforce) i(vdd) v(xdut.sand) v(xdut.sor) v(ko1p) v(ko1n)
 
 * failing values, seen only where an analysis or measure fails
 setplot const
@@ -62,6 +86,14 @@ let vstart = -1
 let vrefend = -1
 let thigh = -1
 let tlow = -1
+let kickop = 1e3
+let kickb10 = 1e3
+let kickb01 = 1e3
+let kickb00 = 1e3
+let kickend = 1e3
+let kicka10 = 0
+let kicka01 = 0
+let kicka00 = 0
 
 * ----------------------------------------------------------------------------
 * Transconductance per speed, vc forced to vref, +-1 mV
@@ -112,6 +144,35 @@ alter rforce = 1e13
 alter vloop dc = 1
 
 * ----------------------------------------------------------------------------
+* Hand-over kicks, input-referred baseline 2 us after each change less
+* its value just before, and the end value less the operating point
+* ----------------------------------------------------------------------------
+destroy all
+op
+let kickop = 1000*(v(ko1p) - v(ko1n))/1.5
+set kickops = "$&kickop"
+destroy all
+tran 5n 20u
+let base = 1000*(v(ko1p) - v(ko1n))/1.5
+meas tran kicka10 find base at=2.99u
+meas tran kickb10 find base at=5u
+meas tran kicka01 find base at=5.99u
+meas tran kickb01 find base at=8u
+meas tran kicka00 find base at=15.99u
+meas tran kickb00 find base at=18u
+meas tran kickend find base at=20u
+let kick10 = kickb10 - kicka10
+let kick01 = kickb01 - kicka01
+let kick00 = kickb00 - kicka00
+let kickendv = kickend - $kickops
+set kick10s = "$&kick10"
+set kick01s = "$&kick01"
+set kick00s = "$&kick00"
+set kickends = "$&kickendv"
+alter @vka1[pwl] = [ 0 $vdds 1 $vdds ]
+alter @vka0[pwl] = [ 0 $vdds 1 $vdds ]
+
+* ----------------------------------------------------------------------------
 * Hold charge, normal speed, loop closed at zero input
 * ----------------------------------------------------------------------------
 destroy all
@@ -129,7 +190,8 @@ set qholds = "$&qhold"
 echo "info: vc before $vcbs with pulse $vcps without $&vcn"
 
 * ----------------------------------------------------------------------------
-* Hand-overs 11 to 10 and 01 to 00, acq0 falling with a 1 ns edge
+* Hand-overs 11 to 10 and 01 to 00, acq0 falling with a 1 ns edge, timed
+* on the ramp of the group that switches
 * ----------------------------------------------------------------------------
 set handovers = 1e3
 let level = 0.9*$vdds
@@ -137,18 +199,22 @@ set highs = "$&level"
 let level = 0.1*$vdds
 set lows = "$&level"
 foreach first 1 0
+  set ramp = sor
+  if $first = 1
+    set ramp = sand
+  end
   alter vsel1 dc = $first
   alter vsel0 dc = 1
   alter @vsel0[pwl] = [ 0 1 2u 1 2.001u 0 1 0 ]
   destroy all
   tran 20n 40u
-  meas tran thigh when v(xdut.s0)=$highs fall=1
-  meas tran tlow when v(xdut.s0)=$lows fall=1
+  meas tran thigh when v(xdut.$ramp)=$highs fall=1
+  meas tran tlow when v(xdut.$ramp)=$lows fall=1
   let span = (tlow - thigh)*1e6
   if thigh > 2u & span > 0 & span < $handovers
     set handovers = "$&span"
   end
-  echo "info: hand-over from acq1 = $first, s0 10 to 90 % in $&span us"
+  echo "info: hand-over from acq1 = $first, $ramp 10 to 90 % in $&span us"
 end
 alter @vsel0[pwl] = [ 0 0 1 0 ]
 alter vsel0 dc = 0
@@ -178,5 +244,9 @@ echo "gm_11_us = $&gm11"
 echo "hold_charge_fc = $qholds"
 echo "vc_start_v = $vstarts"
 echo "handover_us = $handovers"
+echo "kick_10_mv = $kick10s"
+echo "kick_01_mv = $kick01s"
+echo "kick_00_mv = $kick00s"
+echo "end_mv = $kickends"
 .endc
 .end

@@ -16,7 +16,7 @@ N_UNIT_W, N_UNIT_L = 0.2, 18.0
 N_CASC_W, N_CASC_L = 0.5, 6.0
 BANK = 48
 REPLICA = 4
-GROUPS = [('0', 1), ('1', 15), ('2', 6), ('3', 26)]
+GROUPS = [('0', 1), ('1', 3), ('2', 12), ('3', 32)]
 
 PCS_W, PCS_L = 0.6, 4.0
 
@@ -65,10 +65,11 @@ groups.append(('input pair: W/L = 20 at 80 um^2 keeps its VGS low enough for 0.1
     mos(NMOS, 'M1', 'ga', 'gp', 'ts', 'vss', 40.0, 2.0, 4),
     mos(NMOS, 'M2', 'gb', 'gn', 'ts', 'vss', 40.0, 2.0, 4)]))
 
-groups.append(('tail: 1 uA always, s1 adds 10 uA for the two fast speeds', [
+groups.append(('tail: 1 uA always, sor adds 10 uA in every speed but normal, so the tail only steps at the last hand-over, '
+               'where just group 0 stays live', [
     mos(NMOS, 'MT0', 'ts', 'nbias', 'vss', 'vss', 0.4, 2.0),
     mos(NMOS, 'MT1', 'ts', 'nbias', 't1', 'vss', 2.0, 1.0),
-    mos(NMOS, 'MS1', 't1', 's1', 'vss', 'vss', 1.0, 0.5)]))
+    mos(NMOS, 'MS1', 't1', 'sor', 'vss', 'vss', 1.0, 0.5)]))
 
 groups.append(('diode loads: %d units each, W/L = 2 for a low VSG' % BANK, [
     punit('MLA', 'ga', 'ga', BANK),
@@ -88,7 +89,7 @@ groups.append(('PMOS cascode gate: a long diode at high density leaves about 0.1
     mos(PMOS, 'MPCS', 'pcs', 'pcs', 'vdd', 'vdd', PCS_W, PCS_L),
     mos(NMOS, 'MPB0', 'pcs', 'nbias', 'vss', 'vss', 0.15, 12.0),
     mos(NMOS, 'MPB1', 'pcs', 'nbias', 'pb', 'vss', 0.3, 4.0),
-    mos(NMOS, 'MPBS', 'pb', 's1', 'vss', 'vss', 0.3, 0.5)]))
+    mos(NMOS, 'MPBS', 'pb', 'sor', 'vss', 'vss', 0.3, 0.5)]))
 
 groups.append(('hold: the copies keep their gate voltage for 300 ns, half-size dummies cancel the switch charge', [
     mos(PMOS, 'MHP', 'gao', 'h', 'ga', 'vdd', 0.3, 0.13),
@@ -101,61 +102,67 @@ groups.append(('hold: the copies keep their gate voltage for 300 ns, half-size d
     mos(NMOS, 'MIN2', 'h', 'hb', 'vss', 'vss', 0.3, 0.13)]))
 
 
-def steering(prefix, node, units, logic, source_side):
-    # PMOS live switches on the source side, because an NMOS pass at vc has no gate drive at 1.08 V
+def steering(prefix, node, units, ramp):
+    # PMOS on both paths, because an NMOS pass near vc has no gate drive at 1.08 V
     width, length = max(0.3, 0.2 * units), 0.3
-    if source_side:
-        live_kind, live_gate, dump_rail = PMOS, ['sb0', 'sb1'], 'vss'
-    else:
-        live_kind, live_gate, dump_rail = NMOS, ['s0', 's1'], 'vdd'
-    bulk = 'vdd' if live_kind == PMOS else 'vss'
-    items = []
-    if logic == 'or':
-        items += [mos(live_kind, prefix + 'L0', 'vc', live_gate[0], node, bulk, width, length),
-                  mos(live_kind, prefix + 'L1', 'vc', live_gate[1], node, bulk, width, length),
-                  mos(PMOS, prefix + 'D0', node + 'x', 's0', node, 'vdd', width, length),
-                  mos(PMOS, prefix + 'D1', dump_rail, 's1', node + 'x', 'vdd', width, length)]
-    elif logic == 'and':
-        items += [mos(live_kind, prefix + 'L0', node + 'x', live_gate[0], node, bulk, width, length),
-                  mos(live_kind, prefix + 'L1', 'vc', live_gate[1], node + 'x', bulk, width, length),
-                  mos(PMOS, prefix + 'D0', dump_rail, 's0', node, 'vdd', width, length),
-                  mos(PMOS, prefix + 'D1', dump_rail, 's1', node, 'vdd', width, length)]
-    else:
-        items += [mos(live_kind, prefix + 'L0', 'vc', live_gate[0], node, bulk, width, length),
-                  mos(PMOS, prefix + 'D0', dump_rail, 's0', node, 'vdd', width, length)]
-    return items
+    return [mos(PMOS, prefix + 'L', 'vc', 'sb' + ramp, node, 'vdd', width, length),
+            mos(PMOS, prefix + 'D', 'vb', 's' + ramp, node, 'vdd', width, length)]
 
 
-LOGIC = {'1': 'or', '2': 'acq0', '3': 'and'}
+RAMP = {'1': 'or', '2': '1', '3': 'and'}
 
 for tag, units in GROUPS:
-    source_node = 'vc' if tag == '0' else 'ps' + tag
-    sink_node = 'vc' if tag == '0' else 'ns' + tag
-    items = [punit('MPO' + tag, 'pm' + tag, 'gao', units),
-             pcasc('MPC' + tag, source_node, 'pm' + tag, units),
+    node = 'vc' if tag == '0' else 'go' + tag
+    items = [punit('MPO' + tag, 'pm' + tag, 'gal' if tag == '0' else 'gao', units),
+             pcasc('MPC' + tag, node, 'pm' + tag, units),
              nunit('MNO' + tag, 'nm' + tag, 'ndo', units),
-             ncasc('MNC' + tag, sink_node, 'nm' + tag, units)]
+             ncasc('MNC' + tag, node, 'nm' + tag, units)]
     if tag != '0':
-        items += steering('MSP' + tag, source_node, units, LOGIC[tag], True)
-        items += steering('MSN' + tag, sink_node, units, LOGIC[tag], False)
-    speed = {'0': 'always', '1': 'acq0 or acq1', '2': 'acq0', '3': 'acq0 and acq1'}[tag]
-    groups.append(('output group %s: %d units, into vc with %s, otherwise to the rails' % (tag, units, speed), items))
+        items += steering('MS' + tag, node, units, RAMP[tag])
+    speed = {'0': 'always', '1': 'acq0 or acq1', '2': 'acq1', '3': 'acq0 and acq1'}[tag]
+    groups.append(('output group %s: %d units, source and sink share one drain, into vc with %s, '
+                   'otherwise into vb' % (tag, units, speed), items))
 
-groups.append(('speed ramps: 220 k of rhigh into 4 pF slews each hand-over over about 2 us', [
-    res('rhigh', 'RF0', 'acq0', 's0', 0.5, 80.0),
-    cap('CF0', 's0', 'vss', 52.0, 52.0),
-    res('rhigh', 'RF1', 'acq1', 's1', 0.5, 80.0),
-    cap('CF1', 's1', 'vss', 52.0, 52.0)]))
+groups.append(('group 0 gate lag: 220 k into 0.38 pF delays the source copy as the fold delays the sink copy, '
+               'so the tail step at the last hand-over leaves no charge on vc', [
+    res('rhigh', 'RLAG', 'gao', 'gal', 0.5, 80.0),
+    cap('CLAG', 'vdd', 'gal', 16.0, 16.0)]))
 
-groups.append(('complement ramps for the PMOS live switches, same RC', [
-    mos(PMOS, 'MAP0', 'ab0', 'acq0', 'vdd', 'vdd', 0.6, 0.13),
-    mos(NMOS, 'MAN0', 'ab0', 'acq0', 'vss', 'vss', 0.3, 0.13),
-    res('rhigh', 'RB0', 'ab0', 'sb0', 0.5, 80.0),
-    cap('CB0', 'sb0', 'vss', 52.0, 52.0),
-    mos(PMOS, 'MAP1', 'ab1', 'acq1', 'vdd', 'vdd', 0.6, 0.13),
-    mos(NMOS, 'MAN1', 'ab1', 'acq1', 'vss', 'vss', 0.3, 0.13),
-    res('rhigh', 'RB1', 'ab1', 'sb1', 0.5, 80.0),
-    cap('CB1', 'sb1', 'vss', 52.0, 52.0)]))
+groups.append(('vc follower: about 0.5 uA, holds the idle group drains at vc, so a hand-over shares no charge '
+               'and starts no settling', [
+    mos(NMOS, 'MBT', 'bt', 'nbias', 'vss', 'vss', 0.2, 2.0),
+    mos(NMOS, 'MBA', 'bd', 'vc', 'bt', 'vss', 4.0, 1.0),
+    mos(NMOS, 'MBB', 'vb', 'vb', 'bt', 'vss', 4.0, 1.0),
+    mos(PMOS, 'MBLA', 'bd', 'bd', 'vdd', 'vdd', 1.0, 2.0),
+    mos(PMOS, 'MBLB', 'vb', 'bd', 'vdd', 'vdd', 1.0, 2.0)]))
+
+
+def inverter(name, out, inp):
+    return [mos(PMOS, 'MP' + name, out, inp, 'vdd', 'vdd', 0.6, 0.13),
+            mos(NMOS, 'MN' + name, out, inp, 'vss', 'vss', 0.3, 0.13)]
+
+
+def ramp(name, source, node):
+    return [res('rhigh', 'R' + name, source, node, 0.5, 80.0),
+            cap('C' + name, node, 'vss', 52.0, 52.0)]
+
+
+groups.append(('group logic: each group switches from one decoded line, so a group that stays on '
+               'never opens at a hand-over', [
+    mos(PMOS, 'MPNR0', 'nrx', 'acq0', 'vdd', 'vdd', 0.6, 0.13),
+    mos(PMOS, 'MPNR1', 'nor', 'acq1', 'nrx', 'vdd', 0.6, 0.13),
+    mos(NMOS, 'MNNR0', 'nor', 'acq0', 'vss', 'vss', 0.3, 0.13),
+    mos(NMOS, 'MNNR1', 'nor', 'acq1', 'vss', 'vss', 0.3, 0.13),
+    mos(PMOS, 'MPND0', 'nand', 'acq0', 'vdd', 'vdd', 0.6, 0.13),
+    mos(PMOS, 'MPND1', 'nand', 'acq1', 'vdd', 'vdd', 0.6, 0.13),
+    mos(NMOS, 'MNND0', 'nand', 'acq0', 'ndx', 'vss', 0.3, 0.13),
+    mos(NMOS, 'MNND1', 'ndx', 'acq1', 'vss', 'vss', 0.3, 0.13)]
+    + inverter('OR', 'lor', 'nor') + inverter('AND', 'land', 'nand') + inverter('B1', 'ab1', 'acq1')))
+
+groups.append(('speed ramps: 220 k of rhigh into 4 pF slews each hand-over over about 2 us',
+    ramp('F1', 'acq1', 's1') + ramp('B1', 'ab1', 'sb1')
+    + ramp('FOR', 'lor', 'sor') + ramp('BOR', 'nor', 'sbor')
+    + ramp('FAND', 'land', 'sand') + ramp('BAND', 'nand', 'sband')))
 
 groups.append(('integrator: 10 pF of cap_cmim, and wiring estimates', [
     cap('CINT', 'vc', 'vss', 81.6, 81.6),
