@@ -27,19 +27,26 @@ The leaves are xschem schematics in `xschem/` (three of them written by the gene
 
 ## 2 Results
 
-The following table gives every figure measured so far, on the schematic at the typical corner (1.2 V, 27 C), each from `signoff sim signoff/limen.toml BENCH --corner tt --samples 0`. Rows that are not met stand in `signoff/pending` with their reasons.
+The following table gives the figures of the first-cut channel on the schematic. The corner columns come from one `signoff run signoff/limen.toml` (the spread from its 30 mismatch samples at each corner), except the rows marked with an asterisk, which come from `signoff sim signoff/limen.toml BENCH --corner CORNER --samples 0` after the servo's last change. Rows that are not met stand in `signoff/pending` with their reasons.
 
-| Figure | Bench | tt | Limit |
-|---|---|---|---|
-| Missed hits and extra edges from power-up | channel | 0 | 0 |
-| Threshold at code 64 | threshold | 59.7 mV | 45 to 75 mV |
-| Delay at 20 fC | delay | 3.67 ns | at most 3 ns |
-| Walk, 20 fC less 80 fC | delay | 0.63 ns | at most 1.2 ns |
-| Hysteresis at code 15 | hysteresis | 18.6 mV | 14 to 26 mV |
-| Hysteresis at code 0 | hysteresis | -0.28 mV | reported |
-| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 674 uW | at most 650 uW |
-| Servo phase margin, normal and fast | servo_loop | 90 and 80 deg | at least 60 deg |
-| Preamplifier gain A1 | preamp | 1.52 | 1.35 to 1.65 (project row) |
+| Figure | Bench | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Missed hits and extra edges from power-up | channel | 0 | 0 | 0 | 0 |
+| Acquisition time from the supply's 90 % point * | channel | 3.1 us | 8.1 us | 3.1 us | at most 20 us |
+| Threshold at code 64 | threshold | 60.2 mV | 52.9 mV | 67.7 mV | 45 to 75 mV |
+| Threshold spread, one sigma | threshold | up to 8.3 mV | | | at most 1.0 mV |
+| DAC DNL, worst sample | dac | | 0.31 LSB | | at most 0.8 LSB |
+| DAC reversals | dac | 0 | 0 | 0 | 0 |
+| Delay at 20 fC | delay | 3.67 ns | 3.78 ns | | at most 3 ns |
+| Walk, 20 fC less 80 fC | delay | | | 0.68 ns (worst) | at most 1.2 ns |
+| Hysteresis at code 15 * | hysteresis | 18.7 mV | 18.0 mV | | 14 to 26 mV |
+| Hysteresis at code 0 * | hysteresis | -0.02 mV | -0.26 mV | | reported |
+| Power, 80 fC at 400 kHz, hysteresis code 15 * | power | 677 uW | | | at most 650 uW |
+| Servo phase margin, normal mode | servo_loop | 89.9 deg | 89.9 deg | 90.2 deg | at least 60 deg |
+| Servo phase margin, fast mode | servo_loop | 76.5 deg | 61.7 deg | 79.6 deg | at least 60 deg |
+| Preamplifier gain A1 | preamp | 1.52 | 1.67 | 1.35 | 1.35 to 1.65 (project row) |
+
+An empty cell was not printed by that run. The datasheet, which will carry every figure with its source, is not written yet.
 
 ## 3 Use
 

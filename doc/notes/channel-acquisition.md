@@ -10,7 +10,7 @@ The servo's speed-control ramps were 2.2 MOhm of rhigh into 4 pF, a time constan
 
 ## Fix
 
-The ramps became 220 kOhm into 4 pF (handover_us = 2.36 us at tt from benches/servo_ota.sp, still above the 1 us that the hand-over cases need). The next run converged to -0.03 mV within 2.5 us of fast mode, which shows that the speed now works. It then moved to -3.2 mV in the 3 us phase and to -11.4 mV at the change to medium, and ended acquisition 4.2 mV off. Each speed settles at its own equilibrium, because the output groups that each speed switches in are not matched to each other. That is a servo_ota design fault still open in signoff/pending under startup_acquire.
+The ramps became 220 kOhm into 4 pF (handover_us = 2.36 us at tt from benches/servo_ota.sp, still above the 1 us that the hand-over cases need). The next run converged to -0.03 mV within 2.5 us of fast mode, which shows that the speed now works. It then moved to -3.2 mV in the 3 us phase and to -11.4 mV at the change to medium, and ended acquisition 4.2 mV off. A run with no hits at all showed the same steps, so they came from the hand-overs themselves. Each output group's source and sink halves were switched by separate devices on slow ramps, so for a few hundred nanoseconds one half reached vc without the other (doc/notes/servo_ota-handover-kicks.md). With one drain per group, idle drains held at vc by a follower and one ramp per group, the channel bench gave acquire_us = 3.1 us and a final baseline of 0.036 mV at tt (`signoff sim signoff/limen.toml channel --corner tt --samples 0`).
 
 ## Operating point of the channel benches
 
