@@ -1,4 +1,4 @@
-* hysteresis.sp - rising less falling trip at hysteresis codes 15 and 0
+* hysteresis.sp - rising less falling trip at hysteresis code 15
 
 * ----------------------------------------------------------------------------
 * Channel
@@ -7,7 +7,7 @@
 .include $ROOT/benches/shaper.inc
 .include $ROOT/benches/codes.inc
 
-.param hyson=0
+.param hyson=1
 
 vdd    vdd    0      {vdd}
 iib    vdd    ibias  10u
@@ -43,39 +43,19 @@ save out vd vdd
 * operating point. It is about a thousand times the OTA's output resistance.
 option method=gear reltol=1e-4 rshunt=1e12
 
-* code 0, then code 15; figures live in variables because each run opens a new plot
-set width0 = -999
-set width1 = -999
-let run = 0
-while run < 2
-  if run = 1
-    alterparam hyson=1
-    reset
-  end
-  op
-  tran 5n 14.2u
-  let half = 0.5*v(vdd)[0]
-  set halfv = "$&half"
-  let trise = -1
-  let tfall = -1
-  meas tran trise when v(out)=$halfv rise=1
-  meas tran tfall when v(out)=$halfv fall=1
-  if trise > 0 and tfall > trise
-    meas tran vrise find v(vd) at=$&trise
-    meas tran vfall find v(vd) at=$&tfall
-    let width = 1000*(vrise - vfall)
-    if run = 0
-      set width0 = "$&width"
-    else
-      set width1 = "$&width"
-    end
-  end
-  let run = run + 1
-end
-
-if $width0 > -900 and $width1 > -900
-  echo "hys_zero_mv = $width0"
-  echo "hys_top_mv = $width1"
+op
+tran 5n 14.2u
+let half = 0.5*v(vdd)[0]
+set halfv = "$&half"
+let trise = -1
+let tfall = -1
+meas tran trise when v(out)=$halfv rise=1
+meas tran tfall when v(out)=$halfv fall=1
+if trise > 0 and tfall > trise
+  meas tran vrise find v(vd) at=$&trise
+  meas tran vfall find v(vd) at=$&tfall
+  let width = 1000*(vrise - vfall)
+  echo "hys_top_mv = $&width"
 end
 .endc
 .end

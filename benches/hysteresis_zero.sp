@@ -1,0 +1,61 @@
+* hysteresis_zero.sp - rising less falling trip at hysteresis code 0
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+.include $ROOT/spice/limen_channel.sp
+.include $ROOT/benches/shaper.inc
+.include $ROOT/benches/codes.inc
+
+.param hyson=0
+
+vdd    vdd    0      {vdd}
+iib    vdd    ibias  10u
+rspare vdd    ispare 20k
+
+xcodes vdd t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
++      hz3 hz2 hz1 hz0 a1 a0 code_lines thr=64 hys=0 acq=0
+
+* The hysteresis code is applied after the operating point, because the
+* regenerating loop leaves the operating point at code 15 without a solution.
+vhys   hs     0      pwl(0 0 0.5u 0 0.6u {hyson*vdd})
+rh3    hs     h3     1k
+rh2    hs     h2     1k
+rh1    hs     h1     1k
+rh0    hs     h0     1k
+xdut   vdd 0 inp inn ibias t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++      b3 b2 b1 b0 h3 h2 h1 h0 a1 a0 out ispare limen_channel
+cout   out    0      30f
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+* Zero net area up to the rising trip, as in the threshold bench, then a
+* ramp back down at the same 20 mV/us for the falling trip.
+vprobe vdiff  0      pwl(0 0 2.1u -42m 4.2u 0 9.2u 100m 14.2u 0)
+xsrc   vdiff  inp inn shaper_port
+bvd    vd     0      v = v(inp) - v(inn)
+
+.control
+set num_threads=1
+save out vd vdd
+* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
+* operating point. It is about a thousand times the OTA's output resistance.
+option method=gear reltol=1e-4 rshunt=1e12
+
+op
+tran 5n 14.2u
+let half = 0.5*v(vdd)[0]
+set halfv = "$&half"
+let trise = -1
+let tfall = -1
+meas tran trise when v(out)=$halfv rise=1
+meas tran tfall when v(out)=$halfv fall=1
+if trise > 0 and tfall > trise
+  meas tran vrise find v(vd) at=$&trise
+  meas tran vfall find v(vd) at=$&tfall
+  let width = 1000*(vrise - vfall)
+  echo "hys_zero_mv = $&width"
+end
+.endc
+.end

@@ -39,8 +39,8 @@ The following table gives the figures of the first-cut channel on the schematic.
 | DAC reversals | dac | 0 | 0 | 0 | 0 |
 | Delay at 20 fC | delay | 3.67 ns | 3.78 ns | | at most 3 ns |
 | Walk, 20 fC less 80 fC | delay | | | 0.68 ns (worst) | at most 1.2 ns |
-| Hysteresis at code 15 * | hysteresis | 18.7 mV | 18.0 mV | | 14 to 26 mV |
-| Hysteresis at code 0 * | hysteresis | -0.02 mV | -0.26 mV | | reported |
+| Hysteresis at code 15 * | hysteresis | 18.7 mV | 18.1 mV | 20.4 mV | 14 to 26 mV |
+| Hysteresis at code 0 * | hysteresis_zero | -0.02 mV | -0.26 mV | -0.03 mV | reported |
 | Power, 80 fC at 400 kHz, hysteresis code 15 * | power | 677 uW | | | at most 650 uW |
 | Servo phase margin, normal mode | servo_loop | 89.9 deg | 89.9 deg | 90.2 deg | at least 60 deg |
 | Servo phase margin, fast mode | servo_loop | 76.5 deg | 61.7 deg | 79.6 deg | at least 60 deg |

@@ -15,3 +15,7 @@ The ramps became 220 kOhm into 4 pF (handover_us = 2.36 us at tt from benches/se
 ## Operating point of the channel benches
 
 The same runs showed that the channel's operating point needs ngspice's transient fallback at some mismatch samples, which leaves the servo unsettled. Every bench that starts from an operating point now sets `rshunt=1e12`, a 1 TOhm shunt on every node, which is about a thousand times the OTA's output resistance. The failing tt sample then converged by gmin stepping. The channel bench itself starts from a supply ramp, and its post script takes the operating point from a copy of the deck with the logic outputs held at their values after acquisition, because the Icarus co-simulation can run only once in an ngspice session.
+
+## Hysteresis bench
+
+The first hysteresis bench ran codes 15 and 0 in one ngspice session, with `alterparam` and `reset` between them. In the clean-clone CI run the second run gave no hysteresis at ff_hot (-0.0006 mV at code 15), while the same run at tt and ss_cold gave 18 mV. The two codes are now separate benches (hysteresis and hysteresis_zero), each from its own operating point, which gave 18.65, 18.10 and 20.44 mV at code 15 and -0.02, -0.26 and -0.03 mV at code 0 at tt, ss_cold and ff_hot.
