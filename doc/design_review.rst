@@ -30,7 +30,7 @@ The first review found the following cases.
      - A locally cross-coupled pair on a small tail never folds, so rising and falling trips coincide at hysteresis code 15.
      - high
      - Hysteresis current steered across the degeneration by the decision; the cross-coupled pair only adds gain.
-     - hysteresis bench, hys_top_mv = 18.6 mV at tt (schematic). The extracted row waits for the drawn core.
+     - hysteresis bench, hys_top_mv = 18.1 to 20.4 mV over the corners (schematic). The extracted row waits for the drawn core.
    * - R3
      - The output driver's offset was left out of the spread, and a fast driver pair alone adds about 1.9 mV at the input.
      - high
@@ -160,7 +160,7 @@ The second review, and three further readings of the revised plan, found the fol
      - The driver needs more current than budgeted, and the power sum missed the hysteresis currents.
      - medium
      - Driver sized from gm/I, every standing current in the sum.
-     - power_typical (674 uW at tt on the first cut, not met).
+     - power_typical (677 uW at tt on the first cut, not met).
    * - R22
      - gm/I at ff_hot is lower than assumed, so A2 is 1.3 and the spread reaches 1.03 mV.
      - high
