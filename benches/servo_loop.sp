@@ -126,6 +126,9 @@ foreach mode 00 01 10 11
   let tloop = -v(vco)/v(vca)
   let tmag = db(tloop)
   let tph = 180*cph(tloop)/pi
+  let ugf = -1
+  let phugf = -1e3
+  let gdc = -1e3
   meas ac ugf when tmag=0
   meas ac phugf find tph at=ugf
   meas ac gdc find tmag at=1m

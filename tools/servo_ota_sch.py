@@ -91,15 +91,17 @@ groups.append(('PMOS cascode gate: a long diode at high density leaves about 0.1
     mos(NMOS, 'MPB1', 'pcs', 'nbias', 'pb', 'vss', 0.3, 4.0),
     mos(NMOS, 'MPBS', 'pb', 'sor', 'vss', 'vss', 0.3, 0.5)]))
 
+def inverter(name, out, inp):
+    return [mos(PMOS, 'MP' + name, out, inp, 'vdd', 'vdd', 0.6, 0.13),
+            mos(NMOS, 'MN' + name, out, inp, 'vss', 'vss', 0.3, 0.13)]
+
+
 groups.append(('hold: the copies keep their gate voltage for 300 ns, half-size dummies cancel the switch charge', [
     mos(PMOS, 'MHP', 'gao', 'h', 'ga', 'vdd', 0.3, 0.13),
     mos(PMOS, 'MHPD', 'gao', 'hb', 'gao', 'vdd', 0.15, 0.13),
     mos(NMOS, 'MHN', 'ndo', 'hb', 'nd', 'vss', 0.3, 0.13),
-    mos(NMOS, 'MHND', 'ndo', 'h', 'ndo', 'vss', 0.15, 0.13),
-    mos(PMOS, 'MIP1', 'hb', 'hold', 'vdd', 'vdd', 0.6, 0.13),
-    mos(NMOS, 'MIN1', 'hb', 'hold', 'vss', 'vss', 0.3, 0.13),
-    mos(PMOS, 'MIP2', 'h', 'hb', 'vdd', 'vdd', 0.6, 0.13),
-    mos(NMOS, 'MIN2', 'h', 'hb', 'vss', 'vss', 0.3, 0.13)]))
+    mos(NMOS, 'MHND', 'ndo', 'h', 'ndo', 'vss', 0.15, 0.13)]
+    + inverter('I1', 'hb', 'hold') + inverter('I2', 'h', 'hb')))
 
 
 def steering(prefix, node, units, ramp):
@@ -135,11 +137,6 @@ groups.append(('vc follower: about 0.5 uA, holds the idle group drains at vc, so
     mos(NMOS, 'MBB', 'vb', 'vb', 'bt', 'vss', 4.0, 1.0),
     mos(PMOS, 'MBLA', 'bd', 'bd', 'vdd', 'vdd', 1.0, 2.0),
     mos(PMOS, 'MBLB', 'vb', 'bd', 'vdd', 'vdd', 1.0, 2.0)]))
-
-
-def inverter(name, out, inp):
-    return [mos(PMOS, 'MP' + name, out, inp, 'vdd', 'vdd', 0.6, 0.13),
-            mos(NMOS, 'MN' + name, out, inp, 'vss', 'vss', 0.3, 0.13)]
 
 
 def ramp(name, source, node):

@@ -53,7 +53,7 @@ C {lab_pin.sym} 200 -130 0 0 {name=l23 lab=sn}
 C {lab_pin.sym} 240 -100 0 1 {name=l24 lab=nbias}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 200 -100 0 0 {name=l26 lab=vss}
-T {auxiliary pair: degenerated to about 73 uS, so 0.3 V of vc moves o1p - o1n by 45 mV (30 mV at the input)} 300 -360 0 0 0.25 0.25 {}
+T {auxiliary pair: degenerated so that 0.3 V of vc moves o1p - o1n by about 39 mV (aux_gain -0.13 at tt), 26 mV at the input} 300 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -300 0 0 {name=MAC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
