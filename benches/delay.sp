@@ -20,19 +20,18 @@ cout   out    0      30f
 * ----------------------------------------------------------------------------
 * Probe, then hits
 * ----------------------------------------------------------------------------
-* The slow probe of zero net area measures this run's own threshold, then
-* returns to the baseline within 0.2 us so that the servo sees little of it.
-vprobe probe  0      pwl(0 0 2.1u -42m 4.2u 0 9.2u 100m 9.4u 0)
-bsig   vdiff  0      v = v(probe) + hit(20, 10u) + hit(80, 12.5u)
+* The probe of zero net area, as in the threshold bench, measures this
+* run's own threshold, then returns to the baseline within 20 ns.
+vprobe probe  0      pwl(0 0 0.21u -42m 0.42u 0 0.92u 100m 0.94u 0)
+bsig   vdiff  0      v = v(probe) + hit(20, 3u) + hit(80, 5.5u)
 xsrc   vdiff  inp inn shaper_port
 bvd    vd     0      v = v(inp) - v(inn)
 
 .control
 set num_threads=1
-save out vd vdd @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
-* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
-* operating point. It is about a thousand times the OTA's output resistance.
+save out vd vdd xdut.xpre.sp xdut.xpre.sn
+* A 1 TOhm shunt on every node helps the operating point converge. It is
+* far above the servo OTA's output resistance.
 option method=gear reltol=1e-4 rshunt=1e12
 
 op
@@ -41,7 +40,7 @@ set basev = "$&base"
 let half = 0.5*v(vdd)
 set halfv = "$&half"
 
-tran 1n 13u
+tran 1n 6u
 
 * own threshold
 let tedge = -1
@@ -54,27 +53,25 @@ if tedge > 0
 * 20 fC
   let tin20 = -1
   let tout20 = -1
-  meas tran tin20 when v(vd)=$levelv rise=1 td=9.9u
-  meas tran tout20 when v(out)=$halfv rise=1 td=9.9u
+  meas tran tin20 when v(vd)=$levelv rise=1 td=2.9u
+  meas tran tout20 when v(out)=$halfv rise=1 td=2.9u
 * 80 fC
   let tin80 = -1
   let tout80 = -1
-  meas tran tin80 when v(vd)=$levelv rise=1 td=12.4u
-  meas tran tout80 when v(out)=$halfv rise=1 td=12.4u
+  meas tran tin80 when v(vd)=$levelv rise=1 td=5.4u
+  meas tran tout80 when v(out)=$halfv rise=1 td=5.4u
 
-  if tin20 > 9.9u and tout20 > tin20 and tin80 > 12.4u and tout80 > tin80
+  if tin20 > 2.9u and tout20 > tin20 and tin80 > 5.4u and tout80 > tin80
     let d20 = 1e9*(tout20 - tin20)
     let d80 = 1e9*(tout80 - tin80)
     let walk = d20 - d80
     let thr = 1000*(vedge - $basev)
-    let mtp = @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
-    let mtn = @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
-    let tailm = 1000*min(vecmin(mtp), vecmin(mtn))
+    let tailv = 1000*min(vecmin(v(xdut.xpre.sp)), vecmin(v(xdut.xpre.sn)))
     echo "delay_20fc_ns = $&d20"
     echo "delay_80fc_ns = $&d80"
     echo "walk_ns = $&walk"
     echo "thr_mv = $&thr"
-    echo "overload_tail_margin_mv = $&tailm"
+    echo "overload_tail_v_mv = $&tailv"
   end
 end
 .endc

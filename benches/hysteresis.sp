@@ -31,26 +31,27 @@ cout   out    0      30f
 * Probe
 * ----------------------------------------------------------------------------
 * Zero net area up to the rising trip, as in the threshold bench, then a
-* ramp back down at the same 20 mV/us for the falling trip.
-vprobe vdiff  0      pwl(0 0 2.1u -42m 4.2u 0 9.2u 100m 14.2u 0)
+* ramp back down at 20 mV/us for the falling trip. The hold keeps the servo
+* still while the decision is high, so the slow ramp adds no servo error.
+vprobe vdiff  0      pwl(0 0 1u 0 1.21u -42m 1.42u 0 1.92u 100m 6.92u 0)
 xsrc   vdiff  inp inn shaper_port
 bvd    vd     0      v = v(inp) - v(inn)
 
 .control
 set num_threads=1
 save out vd vdd
-* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
-* operating point. It is about a thousand times the OTA's output resistance.
+* A 1 TOhm shunt on every node helps the operating point converge. It is
+* far above the servo OTA's output resistance.
 option method=gear reltol=1e-4 rshunt=1e12
 
 op
-tran 5n 14.2u
+tran 1n 6.92u
 let half = 0.5*v(vdd)[0]
 set halfv = "$&half"
 let trise = -1
 let tfall = -1
-meas tran trise when v(out)=$halfv rise=1
-meas tran tfall when v(out)=$halfv fall=1
+meas tran trise when v(out)=$halfv rise=1 td=1u
+meas tran tfall when v(out)=$halfv fall=1 td=1u
 if trise > 0 and tfall > trise
   meas tran vrise find v(vd) at=$&trise
   meas tran vfall find v(vd) at=$&tfall

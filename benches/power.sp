@@ -33,8 +33,8 @@ xsrc   vdiff  inp inn shaper_port
 .control
 set num_threads=1
 save vdd vdd#branch out
-* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
-* operating point. It is about a thousand times the OTA's output resistance.
+* A 1 TOhm shunt on every node helps the operating point converge. It is
+* far above the servo OTA's output resistance.
 option method=gear reltol=1e-4 rshunt=1e12
 tran 2n 11u
 

@@ -20,34 +20,33 @@ cout   out    0      30f
 * ----------------------------------------------------------------------------
 * Probe
 * ----------------------------------------------------------------------------
-* A V-shaped lobe of -42 mV ahead of a 20 mV/us ramp gives zero net area at
-* 60 mV, so the servo has integrated nothing by the time the channel fires.
-vprobe vdiff  0      pwl(0 0 2.1u -42m 4.2u 0 9.2u 100m)
+* A V-shaped lobe of -42 mV ahead of a 0.2 mV/ns ramp gives zero net area
+* at 60 mV, so the servo has integrated nothing by the time the channel
+* fires. The whole probe lasts 0.7 us, a fifth of the servo's normal time
+* constant, which leaves about 0.3 mV of second-order servo error.
+vprobe vdiff  0      pwl(0 0 0.21u -42m 0.42u 0 0.92u 100m)
 xsrc   vdiff inp inn shaper_port
 bvd    vd     0      v = v(inp) - v(inn)
 
 .control
 set num_threads=1
-save out vd vdd xdut.o1p xdut.o1n @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
-* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at the
-* operating point. It is about a thousand times the OTA's output resistance.
+save out vd vdd xdut.o1p xdut.o1n xdut.xpre.sp xdut.xpre.sn
+* A 1 TOhm shunt on every node helps the operating point converge. It is
+* far above the servo OTA's output resistance.
 option method=gear reltol=1e-4 rshunt=1e12
 
-* baseline and tail margin
+* baseline and tail voltage
 op
 let base = v(vd)
 let o1off = 1000*(v(xdut.o1p) - v(xdut.o1n))
 set o1offv = "$&o1off"
-let mtp  = @n.xdut.xpre.xmtp.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmtp.nsg13_lv_nmos[vdss]
-let mtn  = @n.xdut.xpre.xmtn.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmtn.nsg13_lv_nmos[vdss]
-let tailm = 1000*min(mtp, mtn)
+let tailm = 1000*min(v(xdut.xpre.sp), v(xdut.xpre.sn))
 set basev = "$&base"
 set tailv = "$&tailm"
 let half = 0.5*v(vdd)
 set halfv = "$&half"
 
-tran 5n 9.2u
+tran 1n 0.92u
 let tedge = -1
 meas tran tedge when v(out)=$halfv rise=1
 if tedge > 0
@@ -55,7 +54,7 @@ if tedge > 0
   let thr = 1000*(vedge - $basev)
   echo "thr_mv = $&thr"
 end
-echo "tail_margin_mv = $tailv"
+echo "tail_v_mv = $tailv"
 echo "o1_offset_mv = $o1offv"
 .endc
 .end

@@ -54,12 +54,6 @@ class Sheet:
         self.label(x, y - 30, a)
         self.label(x, y + 30, b)
 
-    def wire(self, name, x, y, a, b, c):
-        self.lines.append("C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X}"
-                          % (x, y, name, c))
-        self.label(x, y - 30, a)
-        self.label(x, y + 30, b)
-
     # ------------------------------------------------------------------------
     # Ports and output
     # ------------------------------------------------------------------------

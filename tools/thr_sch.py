@@ -26,9 +26,6 @@ def thr_stage(p):
     s.res("rppd", "RLP", 150, -820, "vdd", "o2p", p["wload"], p["lload"])
     s.res("rppd", "RLN", 300, -820, "vdd", "o2n", p["wload"], p["lload"])
 
-    s.text(500, -940, "estimated wire and driver routing")
-    s.wire("CWP", 550, -820, "o2p", "vss", "20f")
-    s.wire("CWN", 650, -820, "o2n", "vss", "20f")
 
     s.text(-400, -700, "degeneration: R_T = 2 k a half, sets the trip at 2 n I R_T")
     s.res("rppd", "RTP", -300, -600, "isp", "itail", p["wdeg"], p["ldeg"])

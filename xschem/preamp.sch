@@ -12,13 +12,6 @@ C {lab_pin.sym} -200 -420 0 0 {name=l2 lab=o1p}
 C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RLN w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -480 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -420 0 0 {name=l4 lab=o1n}
-T {estimated wire and next-stage routing} 300 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 -450 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 -480 0 0 {name=l5 lab=o1p}
-C {lab_pin.sym} 400 -420 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -450 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 500 -480 0 0 {name=l7 lab=o1n}
-C {lab_pin.sym} 500 -420 0 0 {name=l8 lab=vss}
 T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode, W = 40 um puts gm/I near 13, so 1/gm is about half of R_L / A1} -400 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -300 0 0 {name=MINP l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
