@@ -28,8 +28,7 @@ cgn    o1n    0      0.3p
 
 .control
 set num_threads=1
-save all @n.xdut.xmtp.nsg13_lv_nmos[vds] @n.xdut.xmtp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmtn.nsg13_lv_nmos[vds] @n.xdut.xmtn.nsg13_lv_nmos[vdss]
+save all
 
 * vc at vref for the balanced aux pair
 op
@@ -39,9 +38,7 @@ alter vc dc = $vrefs
 op
 let drop  = (v(vdd) - (v(o1p) + v(o1n))/2)*1000
 let vos   = v(o1p) - v(o1n)
-let mtp   = @n.xdut.xmtp.nsg13_lv_nmos[vds] - @n.xdut.xmtp.nsg13_lv_nmos[vdss]
-let mtn   = @n.xdut.xmtn.nsg13_lv_nmos[vds] - @n.xdut.xmtn.nsg13_lv_nmos[vdss]
-let tailm = 1000*min(mtp, mtn)
+let tailm = 1000*min(v(xdut.sp), v(xdut.sn))
 let idd   = -i(vdd)*1e6
 set dropv = "$&drop"
 set vosv  = "$&vos"
@@ -71,7 +68,7 @@ let gaux = (v(o1p) - v(o1n) - $vosv)/0.3
 echo "gain = $a1v"
 echo "load_drop_mv = $dropv"
 echo "clip_mv = $clipv"
-echo "tail_margin_mv = $tailv"
+echo "tail_v_mv = $tailv"
 echo "aux_gain = $&gaux"
 echo "vref_v = $vrefs"
 echo "idd_ua = $iddv"
