@@ -1,7 +1,7 @@
 * dac.sp - threshold DAC linearity at the stage trip
 vdd     vdd    0      {vdd}
-iib     vdd    nbias  10u
-xbias   vdd    0      nbias pbias idac vref ispare bias_gen
+iib     vdd    ibias  10u
+xbias   vdd    0      ibias nbias pbias idac vref ispare bias_gen
 rspare  vdd    ispare 20k
 
 * ----------------------------------------------------------------------------

@@ -5,8 +5,8 @@
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
 vsense vdd    vddd   0
-iib    vdd    nbias  10u
-xbias  vdd 0 nbias pbias idac vref ispare bias_gen
+iib    vdd    ibias  10u
+xbias  vdd 0 ibias nbias pbias idac vref ispare bias_gen
 rspare vdd    ispare 20k
 ridac  vdd    idac   20k
 

@@ -4,8 +4,8 @@
 * Supply and bias
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
-iib    vdd    nbias  10u
-xbias  vdd 0 nbias pbias idac vref ispare bias_gen
+iib    vdd    ibias  10u
+xbias  vdd 0 ibias nbias pbias idac vref ispare bias_gen
 rspare vdd    ispare 20k
 ridac  vdd    idac   20k
 

@@ -4,8 +4,8 @@
 * Supply and bias
 * ----------------------------------------------------------------------------
 vdd    vdd    0      dc {vdd} pwl(0 {vdd} 1 {vdd})
-iib    vdd    nbias  10u
-xbias  vdd 0 nbias pbias idac vref ispare bias_gen
+iib    vdd    ibias  10u
+xbias  vdd 0 ibias nbias pbias idac vref ispare bias_gen
 rspare vdd    ispare 20k
 ridac  vdd    idac   20k
 
@@ -73,7 +73,7 @@ xkick  vdd 0 ko1p ko1n kvc vref kacq1 kacq0 khold nbias pbias servo_ota
 
 .control
 set num_threads=1
-save v(vc) v(vref) v(vdd) i(vforce) i(vdd) v(xdut.sand) v(xdut.sor) v(ko1p) v(ko1n)
+save v(vc) v(vref) v(vdd) i(vforce) i(vdd) v(xdut.sor) v(ko1p) v(ko1n)
 
 * failing values, seen only where an analysis or measure fails
 setplot const
@@ -190,32 +190,25 @@ set qholds = "$&qhold"
 echo "info: vc before $vcbs with pulse $vcps without $&vcn"
 
 * ----------------------------------------------------------------------------
-* Hand-overs 11 to 10 and 01 to 00, acq0 falling with a 1 ns edge, timed
-* on the ramp of the group that switches
+* Hand-over 01 to 00, acq0 falling with a 1 ns edge, timed on the ramp
 * ----------------------------------------------------------------------------
 set handovers = 1e3
 let level = 0.9*$vdds
 set highs = "$&level"
 let level = 0.1*$vdds
 set lows = "$&level"
-foreach first 1 0
-  set ramp = sor
-  if $first = 1
-    set ramp = sand
-  end
-  alter vsel1 dc = $first
-  alter vsel0 dc = 1
-  alter @vsel0[pwl] = [ 0 1 2u 1 2.001u 0 1 0 ]
-  destroy all
-  tran 20n 40u
-  meas tran thigh when v(xdut.$ramp)=$highs fall=1
-  meas tran tlow when v(xdut.$ramp)=$lows fall=1
-  let span = (tlow - thigh)*1e6
-  if thigh > 2u & span > 0 & span < $handovers
-    set handovers = "$&span"
-  end
-  echo "info: hand-over from acq1 = $first, $ramp 10 to 90 % in $&span us"
+alter vsel1 dc = 0
+alter vsel0 dc = 1
+alter @vsel0[pwl] = [ 0 1 2u 1 2.001u 0 1 0 ]
+destroy all
+tran 20n 40u
+meas tran thigh when v(xdut.sor)=$highs fall=1
+meas tran tlow when v(xdut.sor)=$lows fall=1
+let span = (tlow - thigh)*1e6
+if thigh > 2u & span > 0
+  set handovers = "$&span"
 end
+echo "info: hand-over 01 to 00, sor 90 to 10 % in $&span us"
 alter @vsel0[pwl] = [ 0 0 1 0 ]
 alter vsel0 dc = 0
 alter vsel1 dc = 0

@@ -5,8 +5,8 @@
 
 module disc_ctrl #(
     parameter int FAST_CYCLES   = 120,
-    parameter int SPEED3_CYCLES = 120,
-    parameter int MEDIUM_CYCLES = 400
+    parameter int SPEED3_CYCLES = 40,
+    parameter int MEDIUM_CYCLES = 40
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -12,11 +12,12 @@ JUNCTION = 0.34
 # ---------------------------------------------------------------- units
 P_UNIT_W, P_UNIT_L = 4.0, 2.0
 P_CASC_W, P_CASC_L = 4.0, 2.0
-N_UNIT_W, N_UNIT_L = 0.2, 18.0
+N_UNIT_W, N_UNIT_L = 0.2, 36.0
 N_CASC_W, N_CASC_L = 0.5, 6.0
-BANK = 48
-REPLICA = 4
-GROUPS = [('0', 1), ('1', 3), ('2', 12), ('3', 32)]
+BANK = 96
+N_BANK = 48
+REPLICA = 8
+N_REPLICA = 4
 
 PCS_W, PCS_L = 0.6, 4.0
 
@@ -57,33 +58,32 @@ def ncasc(name, drain, source, units):
 # ---------------------------------------------------------------- device table
 groups = []
 
-groups.append(('input isolation: 100 k of rhigh a side keeps the pair off the signal nodes', [
-    res('rhigh', 'RINP', 'o1p', 'gp', 0.5, 36.0),
-    res('rhigh', 'RINN', 'o1n', 'gn', 0.5, 36.0)]))
+groups.append(('input isolation: 50 k of rhigh a side keeps the pair off the signal nodes', [
+    res('rhigh', 'RINP', 'o1p', 'gp', 0.5, 18.0),
+    res('rhigh', 'RINN', 'o1n', 'gn', 0.5, 18.0)]))
 
-groups.append(('input pair: W/L = 20 at 80 um^2 keeps its VGS low enough for 0.1 V across it at 1.08 V', [
-    mos(NMOS, 'M1', 'ga', 'gp', 'ts', 'vss', 40.0, 2.0, 4),
-    mos(NMOS, 'M2', 'gb', 'gn', 'ts', 'vss', 40.0, 2.0, 4)]))
+groups.append(('input pair: W/L = 20 keeps VGS low for 0.1 V across it at 1.08 V, 720 um^2 for 0.3 mV of offset', [
+    mos(NMOS, 'M1', 'ga', 'gp', 'ts', 'vss', 120.0, 6.0, 12),
+    mos(NMOS, 'M2', 'gb', 'gn', 'ts', 'vss', 120.0, 6.0, 12)]))
 
-groups.append(('tail: 1 uA always, sor adds 10 uA in every speed but normal, so the tail only steps at the last hand-over, '
-               'where just group 0 stays live', [
+groups.append(('tail: 1 uA in normal mode, sor adds 3 uA in the three acquisition speeds', [
     mos(NMOS, 'MT0', 'ts', 'nbias', 'vss', 'vss', 0.4, 2.0),
-    mos(NMOS, 'MT1', 'ts', 'nbias', 't1', 'vss', 2.0, 1.0),
+    mos(NMOS, 'MT1', 'ts', 'nbias', 't1', 'vss', 0.6, 1.0),
     mos(NMOS, 'MS1', 't1', 'sor', 'vss', 'vss', 1.0, 0.5)]))
 
 groups.append(('diode loads: %d units each, W/L = 2 for a low VSG' % BANK, [
     punit('MLA', 'ga', 'ga', BANK),
     punit('MLB', 'gb', 'gb', BANK)]))
 
-groups.append(('side b fold: full copy into a long NMOS diode bank, W/L = 0.011 for about 0.15 V of VGS at ff_hot', [
+groups.append(('side b fold: full copy into a long NMOS diode bank, low VGS in fast mode at ss_cold', [
     punit('MFB', 'xf', 'gb', BANK),
     pcasc('MFBC', 'nd', 'xf', BANK),
-    nunit('MND', 'nd', 'nd', BANK)]))
+    nunit('MND', 'nd', 'nd', N_BANK)]))
 
-groups.append(('sink cascode gate: a %d-unit replica stack, so the fold cascode keeps its headroom in fast mode at ss_cold' % REPLICA, [
+groups.append(('sink cascode gate: a %d-unit replica stack keeps the fold cascode out of triode in fast mode' % REPLICA, [
     punit('MRP', 'nk', 'gb', REPLICA),
-    mos(NMOS, 'MRK', 'nk', 'nk', 'nr', 'vss', REPLICA * N_CASC_W, N_CASC_L, REPLICA),
-    nunit('MRD', 'nr', 'nr', REPLICA)]))
+    mos(NMOS, 'MRK', 'nk', 'nk', 'nr', 'vss', N_REPLICA * N_CASC_W, N_CASC_L, N_REPLICA),
+    nunit('MRD', 'nr', 'nr', N_REPLICA)]))
 
 groups.append(('PMOS cascode gate: a long diode at high density leaves about 0.15 V across every PMOS copy', [
     mos(PMOS, 'MPCS', 'pcs', 'pcs', 'vdd', 'vdd', PCS_W, PCS_L),
@@ -96,73 +96,53 @@ def inverter(name, out, inp):
             mos(NMOS, 'MN' + name, out, inp, 'vss', 'vss', 0.3, 0.13)]
 
 
-groups.append(('hold: the copies keep their gate voltage for 300 ns, half-size dummies cancel the switch charge', [
+groups.append(('hold: the copies keep their gate voltage while the hit swings the mirrors, '
+               'half-size dummies cancel the switch charge', [
     mos(PMOS, 'MHP', 'gao', 'h', 'ga', 'vdd', 0.3, 0.13),
     mos(PMOS, 'MHPD', 'gao', 'hb', 'gao', 'vdd', 0.15, 0.13),
     mos(NMOS, 'MHN', 'ndo', 'hb', 'nd', 'vss', 0.3, 0.13),
     mos(NMOS, 'MHND', 'ndo', 'h', 'ndo', 'vss', 0.15, 0.13)]
     + inverter('I1', 'hb', 'hold') + inverter('I2', 'h', 'hb')))
 
+groups.append(('hold steering: the frozen output current goes into vb, so a slow input held high does not slew vc', [
+    mos(NMOS, 'MSLN', 'vc', 'hb', 'go', 'vss', 1.0, 0.13),
+    mos(PMOS, 'MSLP', 'vc', 'h', 'go', 'vdd', 1.0, 0.13),
+    mos(NMOS, 'MSDN', 'vb', 'h', 'go', 'vss', 1.0, 0.13),
+    mos(PMOS, 'MSDP', 'vb', 'hb', 'go', 'vdd', 1.0, 0.13)]))
 
-def steering(prefix, node, units, ramp):
-    # PMOS on both paths, because an NMOS pass near vc has no gate drive at 1.08 V
-    width, length = max(0.3, 0.2 * units), 0.3
-    return [mos(PMOS, prefix + 'L', 'vc', 'sb' + ramp, node, 'vdd', width, length),
-            mos(PMOS, prefix + 'D', 'vb', 's' + ramp, node, 'vdd', width, length)]
-
-
-RAMP = {'1': 'or', '2': '1', '3': 'and'}
-
-for tag, units in GROUPS:
-    node = 'vc' if tag == '0' else 'go' + tag
-    items = [punit('MPO' + tag, 'pm' + tag, 'gal' if tag == '0' else 'gao', units),
-             pcasc('MPC' + tag, node, 'pm' + tag, units),
-             nunit('MNO' + tag, 'nm' + tag, 'ndo', units),
-             ncasc('MNC' + tag, node, 'nm' + tag, units)]
-    if tag != '0':
-        items += steering('MS' + tag, node, units, RAMP[tag])
-    speed = {'0': 'always', '1': 'acq0 or acq1', '2': 'acq1', '3': 'acq0 and acq1'}[tag]
-    groups.append(('output group %s: %d units, source and sink share one drain, into vc with %s, '
-                   'otherwise into vb' % (tag, units, speed), items))
-
-groups.append(('group 0 gate lag: 220 k into 0.38 pF delays the source copy as the fold delays the sink copy, '
-               'so the tail step at the last hand-over leaves no charge on vc', [
-    res('rhigh', 'RLAG', 'gao', 'gal', 0.5, 80.0),
-    cap('CLAG', 'vdd', 'gal', 16.0, 16.0)]))
-
-groups.append(('vc follower: about 0.5 uA, holds the idle group drains at vc, so a hand-over shares no charge '
-               'and starts no settling', [
+groups.append(('vc follower: about 0.5 uA, holds vb at vc, so the output drain returns to vc with no charge to share', [
     mos(NMOS, 'MBT', 'bt', 'nbias', 'vss', 'vss', 0.2, 2.0),
     mos(NMOS, 'MBA', 'bd', 'vc', 'bt', 'vss', 4.0, 1.0),
     mos(NMOS, 'MBB', 'vb', 'vb', 'bt', 'vss', 4.0, 1.0),
     mos(PMOS, 'MBLA', 'bd', 'bd', 'vdd', 'vdd', 1.0, 2.0),
     mos(PMOS, 'MBLB', 'vb', 'bd', 'vdd', 'vdd', 1.0, 2.0)]))
 
+groups.append(('output: full copies of both sides, so no divided branch adds its mismatch in normal mode', [
+    punit('MPO', 'pm', 'gal', BANK),
+    pcasc('MPC', 'go', 'pm', BANK),
+    nunit('MNO', 'nm', 'ndo', N_BANK),
+    ncasc('MNC', 'go', 'nm', N_BANK)]))
 
-def ramp(name, source, node):
-    return [res('rhigh', 'R' + name, source, node, 0.5, 80.0),
-            cap('C' + name, node, 'vss', 52.0, 52.0)]
+groups.append(('source gate lag: 220 k in normal mode delays the source copy as the fold delays the sink copy, '
+               'shorted in the acquisition speeds, where it would cost the fast loop its phase margin', [
+    res('rhigh', 'RLAG', 'gao', 'gal', 0.5, 80.0),
+    mos(PMOS, 'MLS', 'gal', 'nor', 'gao', 'vdd', 1.0, 0.13)]))
 
-
-groups.append(('group logic: each group switches from one decoded line, so a group that stays on '
-               'never opens at a hand-over', [
+groups.append(('speed logic: any acquisition code sets sor', [
     mos(PMOS, 'MPNR0', 'nrx', 'acq0', 'vdd', 'vdd', 0.6, 0.13),
     mos(PMOS, 'MPNR1', 'nor', 'acq1', 'nrx', 'vdd', 0.6, 0.13),
     mos(NMOS, 'MNNR0', 'nor', 'acq0', 'vss', 'vss', 0.3, 0.13),
-    mos(NMOS, 'MNNR1', 'nor', 'acq1', 'vss', 'vss', 0.3, 0.13),
-    mos(PMOS, 'MPND0', 'nand', 'acq0', 'vdd', 'vdd', 0.6, 0.13),
-    mos(PMOS, 'MPND1', 'nand', 'acq1', 'vdd', 'vdd', 0.6, 0.13),
-    mos(NMOS, 'MNND0', 'nand', 'acq0', 'ndx', 'vss', 0.3, 0.13),
-    mos(NMOS, 'MNND1', 'ndx', 'acq1', 'vss', 'vss', 0.3, 0.13)]
-    + inverter('OR', 'lor', 'nor') + inverter('AND', 'land', 'nand') + inverter('B1', 'ab1', 'acq1')))
+    mos(NMOS, 'MNNR1', 'nor', 'acq1', 'vss', 'vss', 0.3, 0.13)]
+    + inverter('OR', 'lor', 'nor')))
 
-groups.append(('speed ramps: 220 k of rhigh into 4 pF slews each hand-over over about 2 us',
-    ramp('F1', 'acq1', 's1') + ramp('B1', 'ab1', 'sb1')
-    + ramp('FOR', 'lor', 'sor') + ramp('BOR', 'nor', 'sbor')
-    + ramp('FAND', 'land', 'sand') + ramp('BAND', 'nand', 'sband')))
+groups.append(('speed ramp: 220 k of rhigh into 4 pF slews the hand-over over about 2 us', [
+    res('rhigh', 'RFOR', 'lor', 'sor', 0.5, 80.0),
+    cap('CFOR', 'sor', 'vss', 52.0, 52.0)]))
 
-groups.append(('integrator: 10 pF of cap_cmim, and wiring estimates', [
-    cap('CINT', 'vc', 'vss', 81.6, 81.6),
+groups.append(('integrator: 10 pF of cap_cmim split between the rails, so vc powers up near vdd/2, '
+               'close to vref, and acquisition does not start with a full slew', [
+    cap('CINT', 'vc', 'vss', 57.7, 57.7),
+    cap('CINTV', 'vdd', 'vc', 57.7, 57.7),
     wire('CWA', 'ga', '10f'),
     wire('CWB', 'gb', '10f'),
     wire('CWD', 'nd', '10f'),
