@@ -66,8 +66,9 @@ GROUP   ?= servo_ota
 PATTERN ?=
 CORNER  ?= ss_cold
 JOBS    ?= 4
+SOURCE  ?= build/xschem
 spread: netlists
-	python3 tools/mismatch_only.py build/spread/$(GROUP) $(GROUP)$(if $(PATTERN),:$(PATTERN))
+	python3 tools/mismatch_only.py build/spread/$(GROUP) $(GROUP)$(if $(PATTERN),:$(PATTERN)) $(SOURCE)
 	signoff sim studies/spread.toml threshold --corner $(CORNER) -D group=$(GROUP) -j $(JOBS) \
 	    --out build/spread/run_$(GROUP)_$(CORNER) > build/spread/$(GROUP)_$(CORNER).txt
 	python3 -m measure.spread build/spread/run_$(GROUP)_$(CORNER)

@@ -25,7 +25,7 @@ The first review found the following cases.
      - At ss_cold a short-channel input pair at 0.60 V common mode leaves its split tails with no headroom, so the preamplifier has no defined gain.
      - high
      - Input common mode 0.70 V and a pair of L = 0.5 um.
-     - threshold bench prints tail_margin_mv (137 mV at tt); delay bench prints overload_tail_margin_mv.
+     - threshold bench prints tail_v_mv, the tails' drain voltage (330 mV at tt on the extracted preamp); delay bench prints overload_tail_v_mv during the 80 fC hit.
    * - R2
      - A locally cross-coupled pair on a small tail never folds, so rising and falling trips coincide at hysteresis code 15.
      - high
@@ -64,8 +64,8 @@ The first review found the following cases.
    * - R9
      - Large matched gates on the preamplifier node add 0.7 to 1 ns at ss_cold.
      - high
-     - The servo senses through about 100 kOhm of rhigh; the stage's area is in the delay budget.
-     - delay bench (delay_20fc_ns 3.67 ns at tt, not met).
+     - The servo senses through 50 kOhm of rhigh (its larger pair needs the lower value for phase margin); the stage's area is in the delay budget.
+     - delay bench on the extracted core; the node split at ss_cold is in doc/spread.md (preamplifier node 0.71 ns). delay_20fc is not met.
    * - R10
      - Split-tail current mismatch and the DAC's shared reference mirror were missing from the spread budget.
      - high
@@ -74,8 +74,8 @@ The first review found the following cases.
    * - R11
      - A plain pair at 1 uA gives 7 us instead of a slow servo, and degenerating it converts current mismatch into offset.
      - medium
-     - Output current divided, bypassed in the fast speeds.
-     - servo_loop prints ugf_slow_hz and ugf_fast_hz.
+     - Output current divided, bypassed in the fast speeds. The divided output then set the spread (1.09 mV at the input from the OTA alone), so the division was removed: normal mode runs the full copies at 1 uA of tail with a time constant of about 3.5 us, still over 200 times the shaper's peaking time (doc/notes/servo_ota-normal-mode-offset.md).
+     - servo_loop prints ugf_slow_hz (45 kHz at tt) and ugf_fast_hz; make spread GROUP=servo_ota gives 0.17 mV at ss_cold.
 
 3 Second review
 ===============
@@ -95,16 +95,16 @@ The second review, and three further readings of the revised plan, found the fol
      - A stage gain of 5 and the full threshold range do not fit 1.08 V, and with buildable loads the driver's offset breaks the spread.
      - high
      - A1 = 1.5, a gain stage at the head of out_driver, loads sized for code 255.
-     - threshold_spread, threshold_range (not yet built), dac rows.
+     - threshold_spread, threshold_range (thr_255_mv, errors_255), dac rows.
    * - S2
      - At code 255 the preamplifier clips at the trip level, so a channel 1 % off never fires.
      - high
      - Clipped output at least 1.2 times the code-255 trip at every corner.
-     - preamp clip_mv (475 mV against a 358 mV trip at tt); clip_margin_pct and errors_255 not yet built.
+     - clip_margin bench (clip_margin_pct over 30 samples at every corner) and errors_255; clip_margin is not met at ff_hot.
    * - S3
      - A pulse below a code-192 threshold straddling the fast-to-medium hand-over leaves a baseline error that outlasts acquisition.
      - medium
-     - Four speeds with slewed hand-overs.
+     - Four speeds with slewed hand-overs. With the undivided servo the three acquisition codes share one speed, and the only hand-over steps the tail from 4 to 1 uA over about 2 us.
      - not yet covered (model and hand-over cases not built).
    * - S4
      - If the hold followed the blanked output, no hit would be held during acquisition.
@@ -134,8 +134,8 @@ The second review, and three further readings of the revised plan, found the fol
    * - R16
      - A hold switch that injects 1 fC a hit moves the baseline by about 1 mV at 400 kHz.
      - high
-     - Hold made inside the OTA, under 0.1 fC a hit.
-     - servo_ota bench hold_charge_fc.
+     - Hold made inside the OTA: the copies' gates are frozen and their current is steered into a follower of vc for about 1.1 us.
+     - channel bench baseline_mv with 80 fC hits at 400 kHz (0.02 to 0.05 mV over the corners); servo_ota bench hold_charge_fc.
    * - R17
      - A threshold current into one load unbalances the pair, so the trip carries a VGS difference and code 255 lands above the clip.
      - high

@@ -10,10 +10,12 @@ set pair_w      40.0
 set pair_l      0.5
 set pair_nf     8
 
-# Tails XMTP, XMTN
-set tail_w      20.0
+# Tails XMTP, XMTN and their source resistors XRTP, XRTN
+set tail_w      25.0
 set tail_l      1.0
 set tail_nf     4
+set rt_w        1.0
+set rt_l        0.55
 
 # Auxiliary pair XMAC, XMAR and its tails XMTAC, XMTAR
 set aux_w       2.0
@@ -21,9 +23,11 @@ set aux_l       1.0
 set aux_tail_w  2.4
 set aux_tail_l  1.0
 
-# Resistors XRS, XRLP, XRLN, XRSA
+# Resistors XRS, XRSH (rhigh), XRLP, XRLN, XRSA
 set rs_w        1.0
-set rs_l        4.4
+set rs_l        10.5
+set rsh_w       2.0
+set rsh_l       2.8
 set rl_w        2.0
 set rl_l        15.3
 set rsa_w       0.5
@@ -171,11 +175,11 @@ proc column_via {dev index y} {
     via 1 [lindex [dict get $dev columns] $index] $y
 }
 
-# Vertical rppd bar centred on x from y up, or a horizontal one from x to the
-# right centred on y; returns the centres of its two contact heads
-proc rppd {inst w l x y {turn 0}} {
+# Vertical resistor bar centred on x from y up, or a horizontal one from x to
+# the right centred on y; returns the centres of its two contact heads
+proc resistor {model inst w l x y {turn 0}} {
     global head head_pad
-    set cell [device_cell sg13g2::rppd w $w l $l bar 0 guard 0 vias 0]
+    set cell [device_cell sg13g2::$model w $w l $l bar 0 guard 0 vias 0]
     set length [expr {$l + 2 * $head}]
     if {$turn} {
         box values [snap $x]um [snap [expr {$y - $w / 2.0}]]um [snap $x]um [snap [expr {$y - $w / 2.0}]]um
@@ -232,6 +236,8 @@ set rsa_length  [expr {$rsa_l + 2 * $head}]
 set load_w      [expr {$rl_w / $rl_bars}]
 set load_length [expr {$rl_l + 2 * $head}]
 set rs_length   [expr {$rs_l + 2 * $head}]
+set rt_length   [expr {$rt_l + 2 * $head}]
+set rsh_length  [expr {$rsh_l + 2 * $head}]
 set track_pitch [expr {$track_w + $track_gap}]
 
 # Pair units: row 0 is A B B A, row 1 is B A A B (A = MINP, B = MINN)
@@ -248,9 +254,12 @@ set bus_o1n [lindex $unit_x 1]
 set bus_o1p [lindex $unit_x 2]
 set bus_sn  [lindex $unit_x 3]
 
-# Tails in the middle, auxiliary devices at both ends
-set tail_x     [expr {$gap_row / 2.0 + $tail_width / 2.0}]
-set stack_edge [expr {max($gap_row / 2.0 + $tail_width + $gap_row, $rsa_length / 2.0 + $gap_res)}]
+# Tail resistors and XRSH in the middle, tails beside them, auxiliary devices
+# at both ends
+set rt_x       [expr {$bar_space / 2.0 + $rt_w / 2.0}]
+set tail_gap   [expr {max($rt_x + $rt_w / 2.0, $rsh_length / 2.0) + $gap_res}]
+set tail_x     [expr {$tail_gap + $tail_width / 2.0}]
+set stack_edge [expr {max($tail_gap + $tail_width + $gap_row, $rsa_length / 2.0 + $gap_res)}]
 set aux_x      [expr {$stack_edge + $aux_width / 2.0}]
 set aux_tail_x    [expr {$stack_edge + $aux_tail_width / 2.0}]
 
@@ -278,7 +287,7 @@ set lower_lo      [expr {$y_nbias_lower + $track_w / 2.0 + 0.5 + $pad_ext}]
 set mtar [mos XMTAR $aux_tail_w $aux_tail_l 1 bottom [expr {-$aux_tail_x}] $lower_lo]
 set mtac [mos XMTAC $aux_tail_w $aux_tail_l 1 bottom $aux_tail_x $lower_lo]
 set rsa_y [expr {$lower_lo + $aux_tail_w / 2.0}]
-set rsa_heads [rppd XRSA $rsa_w $rsa_l [expr {-$rsa_length / 2.0}] $rsa_y 1]
+set rsa_heads [resistor rppd XRSA $rsa_w $rsa_l [expr {-$rsa_length / 2.0}] $rsa_y 1]
 
 # ----------------------------------------------------------------------------
 # Tail row: auxiliary pair and tails
@@ -294,7 +303,15 @@ set tail_track {}
 for {set i 0} {$i < 4} {incr i} {
     lappend tail_track [expr {$tail_lo + $col_end + ($i + 0.5) * $tail_step}]
 }
-lassign $tail_track y_tail_out y_tail_vss y_tail_sp y_tail_sn
+lassign $tail_track y_tail_out y_tail_rt y_tail_sp y_tail_sn
+
+# Upper heads on the tails' source track
+set rt_lo [expr {$y_tail_rt + $head_pad - $rt_length}]
+set rtp_heads [resistor rppd XRTP $rt_w $rt_l [expr {-$rt_x}] $rt_lo]
+set rtn_heads [resistor rppd XRTN $rt_w $rt_l $rt_x $rt_lo]
+
+# XRSH across the middle on the sn track, its left head down to the sp track
+set rsh_heads [resistor rhigh XRSH $rsh_w $rsh_l [expr {-$rsh_length / 2.0}] $y_tail_sn 1]
 set y_nbias [expr {$tail_lo + $tail_finger + $pad_gap + $pad_h + 0.6}]
 
 # ----------------------------------------------------------------------------
@@ -347,12 +364,12 @@ set bars {}
 set count [dict create rlp 0 rln 0 dummy 0]
 foreach kind $slots x $slot_x {
     if {$kind eq "rs"} {
-        set rs_heads [rppd XRS $rs_w $rs_l $x $rs_lo]
+        set rs_heads [resistor rppd XRS $rs_w $rs_l $x $rs_lo]
         continue
     }
     set inst X[string toupper $kind]_[dict get $count $kind]
     dict incr count $kind
-    lappend bars [list $kind $x [rppd $inst $load_w $rl_l $x $array_lo]]
+    lappend bars [list $kind $x [resistor rppd $inst $load_w $rl_l $x $array_lo]]
 }
 set y_vdd [expr {$array_lo + $load_length + 0.6 + $track_w / 2.0}]
 
@@ -387,16 +404,25 @@ foreach dev [list $mtar $mtac] sign {-1 1} head $rsa_heads {
 # ----------------------------------------------------------------------------
 foreach dev [list $mtp $mtn] net {sp sn} {
     for {set k 0} {$k <= $tail_nf} {incr k} {
-        column_via $dev $k [expr {$k % 2 ? [set y_tail_$net] : $y_tail_vss}]
+        column_via $dev $k [expr {$k % 2 ? [set y_tail_$net] : $y_tail_rt}]
     }
 }
-hwire metal2 [expr {-$ring_in}] $ring_in $y_tail_vss $track_w
-via 1 [expr {-$ring_in}] $y_tail_vss
-via 1 $ring_in $y_tail_vss
 set mtp_columns [dict get $mtp columns]
 set mtn_columns [dict get $mtn columns]
-hwire metal2 [expr {[lindex $mtp_columns 0] - 0.2}] [expr {[lindex $mtp_columns end] + 0.2}] $y_tail_sp $track_w
-hwire metal2 [expr {[lindex $mtn_columns 0] - 0.2}] [expr {[lindex $mtn_columns end] + 0.2}] $y_tail_sn $track_w
+hwire metal2 [expr {[lindex $mtp_columns 0] - 0.2}] [expr {-$rt_x + 0.2}] $y_tail_rt $track_w
+hwire metal2 [expr {$rt_x - 0.2}] [expr {[lindex $mtn_columns end] + 0.2}] $y_tail_rt $track_w
+
+# Tail resistors: upper heads to the source tracks, lower heads down to the ring
+foreach x [list [expr {-$rt_x}] $rt_x] heads [list $rtp_heads $rtn_heads] {
+    via 1 $x [lindex $heads 1]
+    vwire metal1 $x [expr {$ring_w / 2.0}] [expr {[lindex $heads 0] + 0.08}] $stub_w
+}
+lassign $rsh_heads rsh_sp rsh_sn
+hwire metal2 [expr {[lindex $mtp_columns 0] - 0.2}] [expr {$rsh_sp + 0.2}] $y_tail_sp $track_w
+hwire metal2 [expr {$rsh_sn - 0.2}] [expr {[lindex $mtn_columns end] + 0.2}] $y_tail_sn $track_w
+via 1 $rsh_sp $y_tail_sp
+vwire metal1 $rsh_sp $y_tail_sp $y_tail_sn $stub_w
+via 1 $rsh_sn $y_tail_sn
 
 # Auxiliary pair drains
 set mar_out [lindex [dict get $mar columns] 0]

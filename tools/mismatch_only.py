@@ -5,11 +5,12 @@
 """Copy build/xschem/*.spice to OUT, switching off the mismatch draw
 (mm_ok=0) of every device outside the chosen group.
 
-    python3 tools/mismatch_only.py OUT CELL[:PATTERN]
+    python3 tools/mismatch_only.py OUT CELL[:PATTERN] [SOURCE]
 
 CELL names the leaf whose devices keep their mismatch. PATTERN, a regular
 expression on the instance name, narrows it to some of them (for example
-servo_ota:^XMO). The word none keeps no device's mismatch.
+servo_ota:^XMO). The word none keeps no device's mismatch. SOURCE is the
+folder of netlists to copy, build/xschem by default.
 """
 import pathlib
 import re
@@ -31,13 +32,14 @@ def filtered(text, keep):
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
     out = pathlib.Path(sys.argv[1])
     cell, _, pattern = sys.argv[2].partition(":")
-    sources = sorted(pathlib.Path("build/xschem").glob("*.spice"))
+    folder = pathlib.Path(sys.argv[3] if len(sys.argv) == 4 else "build/xschem")
+    sources = sorted(folder.glob("*.spice"))
     if not sources:
-        sys.exit("mismatch_only: no netlists in build/xschem (run make netlists)")
+        sys.exit(f"mismatch_only: no netlists in {folder} (run make netlists)")
     names = [source.stem for source in sources]
     if cell != "none" and cell not in names:
         sys.exit(f"mismatch_only: no leaf named {cell}")

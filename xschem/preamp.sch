@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {preamp.sch - servoed resistively loaded input amplifier} -400 -620 0 0 0.4 0.4 {}
-T {loads: 2.0 k, 0.26 V drop at 132 uA a side, clipped output 2 x 120 uA x 2.0 k = 0.48 V} -400 -560 0 0 0.25 0.25 {}
+T {loads: 2.0 k, 0.245 V drop at 122 uA a side, clipped output 2 x 111 uA x 2.0 k = 0.45 V} -400 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 -420 0 0 {name=l2 lab=o1p}
 C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RLN w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -480 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -420 0 0 {name=l4 lab=o1n}
-T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode, W = 40 um puts gm/I near 13, so 1/gm is about half of R_L / A1} -400 -360 0 0 0.25 0.25 {}
+T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode, W = 40 um puts gm/I near 15 at tt, so 1/gm is a little under half of R_L / A1} -400 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -300 0 0 {name=MINP l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=6.8p ps=56u pd=56u}
@@ -27,25 +27,36 @@ C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=o1p}
 C {lab_pin.sym} 240 -300 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=sn}
 C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
-T {degeneration: R_S / 2 + 1/gm = R_L / 1.5} -400 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=4.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration: 2.8 k of rppd in parallel with 2.1 k of rhigh, 1.18 k at tt, n R_S / 2 + 1/gm = R_L / 1.5} -400 -260 0 0 0.25 0.25 {}
+T {rhigh carries 57 % of the conductance and moves +38 % at ss_cold and -34 % at ff_hot, so n R_S / 2 + 1/gm follows R_L although 1/gm moves the other way} -400 -240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 30 -200 0 1 {name=l18 lab=sn}
-T {split tails: about 120 uA each, W = 20 um at 5 uA/um plus the extra of their higher Vds} -400 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=RSH w=2u l=2.8u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 90 -200 0 0 {name=l49 lab=sp}
+C {lab_pin.sym} 150 -200 0 1 {name=l50 lab=sn}
+T {split tails: 111 uA each at tt, 4.5 uA/um against the 5 uA/um of nbias, the source resistor (0.2 k) taking the VGS difference} -400 -165 0 0 0.25 0.25 {}
+T {so the current rises 4.5 % at ff_hot and falls 4 % at ss_cold, which evens the clip margin over the code-255 trip between the two} -400 -150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=28u pd=28u}
+as=8.5p ad=8.5p ps=52.72u pd=52.72u}
 C {lab_pin.sym} -200 -130 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -240 -100 0 0 {name=l20 lab=nbias}
-C {lab_pin.sym} -200 -70 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} -200 -70 0 1 {name=l21 lab=tp}
 C {lab_pin.sym} -200 -100 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MTN l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MTN l=1u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=28u pd=28u}
+as=8.5p ad=8.5p ps=52.72u pd=52.72u}
 C {lab_pin.sym} 200 -130 0 0 {name=l23 lab=sn}
 C {lab_pin.sym} 240 -100 0 1 {name=l24 lab=nbias}
-C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=tn}
 C {lab_pin.sym} 200 -100 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RTP w=1u l=0.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -30 0 0 {name=l45 lab=tp}
+C {lab_pin.sym} -200 30 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RTN w=1u l=0.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -30 0 0 {name=l47 lab=tn}
+C {lab_pin.sym} 200 30 0 0 {name=l48 lab=vss}
 T {auxiliary pair: degenerated so that 0.3 V of vc moves o1p - o1n by about 39 mV (aux_gain -0.13 at tt), 26 mV at the input} 300 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -300 0 0 {name=MAC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
