@@ -5,26 +5,26 @@ V {}
 S {}
 E {}
 T {bias_gen.sch - channel bias lines from the bench current} -400 -820 0 0 0.4 0.4 {}
-T {reference: the bench's 10 uA into a long diode at about 0.25 V of overdrive; 672 um^2 a device keeps idac within 0.25 % of it} -400 -760 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -660 0 0 {name=MREF l=24u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+T {reference: the bench's 10 uA into a 14/48 um diode, long for a low gm/I, 672 um^2 a device so that idac follows it closely} -400 -760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -660 0 0 {name=MREF l=48u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.52p ad=9.52p ps=58.72u pd=58.72u}
+as=4.76p ad=4.76p ps=29.36u pd=29.36u}
 C {lab_pin.sym} -200 -690 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -240 -660 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} -200 -630 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -200 -660 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -660 0 0 {name=MNI l=24u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -660 0 0 {name=MNI l=48u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.52p ad=9.52p ps=58.72u pd=58.72u}
+as=4.76p ad=4.76p ps=29.36u pd=29.36u}
 C {lab_pin.sym} 0 -690 0 1 {name=l5 lab=idac}
 C {lab_pin.sym} -40 -660 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 0 -630 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 0 -660 0 1 {name=l8 lab=vss}
 T {idac: the DAC's 10 uA, sunk from its own reference diode, the threshold scale} 100 -700 0 0 0.25 0.25 {}
 T {pbias: half a reference copy, 5 uA into W/L = 2/1, so every PMOS mirror at L = 1 um carries 2.5 uA per um of W} -400 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -460 0 0 {name=MCP l=24u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -460 0 0 {name=MCP l=48u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.76p ad=4.76p ps=29.36u pd=29.36u}
+as=2.38p ad=2.38p ps=14.68u pd=14.68u}
 C {lab_pin.sym} -200 -490 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} -240 -460 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} -200 -430 0 1 {name=l11 lab=vss}
