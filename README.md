@@ -23,7 +23,7 @@ limen is the leading-edge timing discriminator of one channel of a drift-tube mu
 
 ## 1 Design
 
-The leaves are xschem schematics in `xschem/` (three of them written by the generators in `tools/`, as their banners say), the analog top `limen_channel` is SPICE in `spice/`, and the logic `disc_ctrl` is SystemVerilog in `rtl/`. Benches are plain ngspice decks in `benches/`, and `measure/` holds the Python that reads the channel bench's waveforms.
+The leaves are xschem schematics in `xschem/` (four of them written by the generators in `tools/`, as their banners say), the analog top `limen_channel` is SPICE in `spice/`, and the logic `disc_ctrl` is SystemVerilog in `rtl/`. The core, preamp and thr_stage, is drawn by the Magic scripts in `layout/` and simulated from its extraction (doc/layout-preamp.png, doc/layout-thr_stage.png). Benches are plain ngspice decks in `benches/`, and `measure/` holds the Python that reads the channel bench's waveforms. The studies kept out of CI are in `studies/`: `make spread` (the spread block by block, doc/spread.md), `make crossings` (doc/crossings.md) and the node delay split.
 
 ## 2 Results
 
@@ -50,6 +50,6 @@ An empty cell was not printed by that run. The datasheet, which will carry every
 
 ## 3 Use
 
-The tools are those of the chip machine: xschem, ngspice with its Icarus co-simulation, Icarus Verilog, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest, and `signoff`. signoff is the project's sign-off tool and must be installed. Only a last line of SIGNOFF PASS from it is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The tools are those of the chip machine: xschem, ngspice with its Icarus co-simulation, Icarus Verilog, Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest and the klayout module, and `signoff`. signoff is the project's sign-off tool and must be installed. Only a last line of SIGNOFF PASS from it is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`make sim` builds the netlists and the logic, then runs the whole channel with disc_ctrl from a supply ramp at the typical corner and prints its figures. `make check` is the test command: it runs the pytest suite and then `signoff run` on every configuration in `signoff/`.
+`make sim` builds the netlists and the logic, then runs the whole channel with disc_ctrl from a supply ramp at the typical corner and prints its figures. `make check` is the test command: it builds the netlists, the logic and the layouts, runs the pytest suite and then `signoff run` on every configuration in `signoff/` (the channel in limen.toml, and the drawn preamp and thr_stage alone).
