@@ -27,26 +27,25 @@ The leaves are xschem schematics in `xschem/` (four of them written by the gener
 
 ## 2 Results
 
-The following table gives the figures of the first-cut channel on the schematic. The corner columns come from one `signoff run signoff/limen.toml` (the spread from its 30 mismatch samples at each corner), except the rows marked with an asterisk, which come from `signoff sim signoff/limen.toml BENCH --corner CORNER --samples 0` after the servo's last change. Rows that are not met stand in `signoff/pending` with their reasons.
+The following table gives the figures of this landing. The spread comes from the threshold bench's 30 mismatch samples at each corner in `signoff run signoff/limen.toml`, with the drawn core extracted. The other figures come from `signoff sim` of each bench at each corner with `--samples 0` on the schematic, except the extracted delay at ss_cold, which is the node study of doc/spread.md. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Missed hits and extra edges from power-up | channel | 0 | 0 | 0 | 0 |
-| Acquisition time from the supply's 90 % point * | channel | 3.1 us | 8.1 us | 3.1 us | at most 20 us |
-| Threshold at code 64 | threshold | 60.2 mV | 52.9 mV | 67.7 mV | 45 to 75 mV |
-| Threshold spread, one sigma | threshold | up to 8.3 mV | | | at most 1.0 mV |
-| DAC DNL, worst sample | dac | | 0.31 LSB | | at most 0.8 LSB |
-| DAC reversals | dac | 0 | 0 | 0 | 0 |
-| Delay at 20 fC | delay | 3.67 ns | 3.78 ns | | at most 3 ns |
-| Walk, 20 fC less 80 fC | delay | | | 0.68 ns (worst) | at most 1.2 ns |
-| Hysteresis at code 15 * | hysteresis | 18.7 mV | 18.1 mV | 20.4 mV | 14 to 26 mV |
-| Hysteresis at code 0 * | hysteresis_zero | -0.02 mV | -0.26 mV | -0.03 mV | reported |
-| Power, 80 fC at 400 kHz, hysteresis code 15 * | power | 677 uW | | | at most 650 uW |
-| Servo phase margin, normal mode | servo_loop | 89.9 deg | 89.9 deg | 90.2 deg | at least 60 deg |
-| Servo phase margin, fast mode | servo_loop | 76.5 deg | 61.7 deg | 79.6 deg | at least 60 deg |
-| Preamplifier gain A1 | preamp | 1.52 | 1.67 | 1.35 | 1.35 to 1.65 (project row) |
+| Acquisition time from the supply's 90 % point | channel | 8.1 us | 13.1 us | 15.6 us | at most 20 us |
+| Threshold at code 64 | threshold | 59.0 mV | 55.3 mV | 63.4 mV | 45 to 75 mV |
+| Threshold spread, one sigma | threshold | 1.22 mV | 1.13 mV | 1.44 mV | at most 1.0 mV |
+| Delay at 20 fC | delay | 3.75 ns | 3.78 ns (4.22 ns extracted) | 4.01 ns | at most 3 ns |
+| Walk, 20 fC less 80 fC | delay | 0.48 ns | 0.40 ns | 0.64 ns | at most 1.2 ns |
+| Hysteresis at code 15 | hysteresis | 22.5 mV | 22.3 mV | 23.6 mV | 14 to 26 mV |
+| Hysteresis at code 0 | hysteresis_zero | 3.4 mV | 3.0 mV | 4.1 mV | reported |
+| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 682 uW | | | at most 650 uW |
+| Servo phase margin, normal mode | servo_loop | 75.4 deg | 73.1 deg | 77.9 deg | at least 60 deg |
+| Servo phase margin, fast mode | servo_loop | 71.6 deg | 66.2 deg | 74.1 deg | at least 60 deg |
+| Preamplifier gain A1 | preamp | 1.52 | 1.53 | 1.50 | 1.35 to 1.65 (project row) |
+| Clip margin at code 255, worst of 30 samples | clip_margin | 23.9 % | 25.1 % | 23.3 % | at least 20 % (project row) |
 
-An empty cell was not printed by that run. The datasheet, which will carry every figure with its source, is not written yet.
+The DAC rows (DNL and reversals) are judged in the same signoff run. An empty cell was not printed by that run. The datasheet, which will carry every figure with its source, is not written yet.
 
 ## 3 Use
 
