@@ -97,6 +97,9 @@ rb0     b0s    b0     1k
 
 .control
 set num_threads=1
+* A 1 TOhm shunt on every node gives the extraction's capacitor-only nodes a
+* DC path. Without it the sweep on the extracted thr_stage ran 15 times slower.
+option rshunt=1e12
 save o1p o1n o2p o2n
 setplot new
 set results = $curplot

@@ -30,12 +30,12 @@ The first review found the following cases.
      - A locally cross-coupled pair on a small tail never folds, so rising and falling trips coincide at hysteresis code 15.
      - high
      - Hysteresis current steered across the degeneration by the decision; the cross-coupled pair only adds gain.
-     - hysteresis bench, hys_top_mv = 18.1 to 20.4 mV over the corners (schematic). The extracted row waits for the drawn core.
+     - hysteresis bench, hys_top_mv = 22.3 to 23.6 mV over the corners; the thr_stage configuration's own row stage_hysteresis_top on the drawn cell alone (26.6 to 32.5 mV at the stage input).
    * - R3
      - The output driver's offset was left out of the spread, and a fast driver pair alone adds about 1.9 mV at the input.
      - high
      - A low-offset gain stage heads the driver; spread and delay are one budget.
-     - threshold_spread (30 samples, three corners) and delay_20fc.
+     - threshold_spread (30 samples, three corners) and delay_20fc; make spread GROUP=out_driver gives 0.62 and 1.11 mV at ss_cold and ff_hot (doc/spread.md). Neither row is met.
    * - R4
      - A plain gm-C output gives a DC loop gain well below 1, so most of the preamplifier offset stays.
      - high
@@ -70,7 +70,7 @@ The first review found the following cases.
      - Split-tail current mismatch and the DAC's shared reference mirror were missing from the spread budget.
      - high
      - Both budget lines added, with a single tail between two degeneration halves.
-     - threshold_spread (30 samples).
+     - threshold_spread (30 samples); the per-block runs of doc/spread.md give thr_dac 0.13 mV and bias_gen 0.39 to 0.47 mV, the latter after idac was copied by large devices (1.93 mV before).
    * - R11
      - A plain pair at 1 uA gives 7 us instead of a slow servo, and degenerating it converts current mismatch into offset.
      - medium
@@ -160,7 +160,7 @@ The second review, and three further readings of the revised plan, found the fol
      - The driver needs more current than budgeted, and the power sum missed the hysteresis currents.
      - medium
      - Driver sized from gm/I, every standing current in the sum.
-     - power_typical (677 uW at tt on the first cut, not met).
+     - power_typical (682 uW at tt, not met).
    * - R22
      - gm/I at ff_hot is lower than assumed, so A2 is 1.3 and the spread reaches 1.03 mV.
      - high
@@ -170,7 +170,7 @@ The second review, and three further readings of the revised plan, found the fol
      - A driver gain of 4 into 3 kOhm is beyond weak inversion at 30 uA a side.
      - high
      - Gain of about 3 with about 4 kOhm loads.
-     - out_driver bench a3 (2.2 at tt, 1.8 at ff_hot).
+     - out_driver bench a3 (2.59 at tt with 4.8 kOhm loads).
    * - R24
      - 24 flip-flops clocked at 40 MHz take most of the power margin.
      - medium
