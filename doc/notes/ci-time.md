@@ -1,3 +1,7 @@
 # CI time
 
 `bash .ci/run` in a clean clone with an empty HOME took 20 min 29 s of wall time and 144 min of CPU time on this 8-core machine, with the first-cut channel, and ended SIGNOFF OPEN with exit 0. An earlier whole `signoff run signoff/limen.toml` took 22 min 44 s and 154 CPU-minutes. The run holds 93 threshold runs (30 mismatch samples at three corners and the three corners alone), 93 dac sweeps, three channel runs and the short benches. The longest single run is the channel bench, about 5 min 40 s of CPU at tt (33 us of transient with the Icarus co-simulation). The dac sweep takes about 90 s at tt and about 40 s at ss_cold and ff_hot, so it is the largest share of the CPU time. On a 2-core machine the same run would take about 80 minutes, inside CI's 120 minutes but well beyond the 30 minutes aimed at, so the dac sweep and the threshold probe are the first benches to shorten.
+
+## Drawn core
+
+Once thr_stage was simulated from its extraction, the dac sweep, which drives thr_stage through a .dc sweep of 12,750 points, slowed from 90 s to about 30 min a run at tt. The extraction leaves nodes that only capacitors touch, and the sweep had no DC path for them. With a 1 TOhm shunt on every node (option rshunt, as the transient benches already had) one run at tt took 2 min (`signoff sim signoff/limen.toml dac --corner tt --samples 0`). In the clean-clone CI of that landing, started at the end of the work, most dac samples took 2 to 5 min but some were still running after 15 min, so the dac row's 93 sweeps again set the wall time, and that CI had not finished when the work stopped. The threshold, delay and hysteresis benches became shorter with the 0.7 us probe. The next step is a dac deck that finds each code's trip from fewer sweep points, or a sweep of only the codes around each carry.
