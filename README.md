@@ -39,7 +39,7 @@ The following table gives the figures of this landing. The spread comes from the
 | Walk, 20 fC less 80 fC | delay | 0.48 ns | 0.40 ns | 0.64 ns | at most 1.2 ns |
 | Hysteresis at code 15 | hysteresis | 22.5 mV | 22.3 mV | 23.6 mV | 14 to 26 mV |
 | Hysteresis at code 0 | hysteresis_zero | 3.4 mV | 3.0 mV | 4.1 mV | reported |
-| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 682 uW | | | at most 650 uW |
+| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 665 uW (682 uW on the schematic) | | | at most 650 uW |
 | Servo phase margin, normal mode | servo_loop | 75.4 deg | 73.1 deg | 77.9 deg | at least 60 deg |
 | Servo phase margin, fast mode | servo_loop | 71.6 deg | 66.2 deg | 74.1 deg | at least 60 deg |
 | Preamplifier gain A1 | preamp | 1.52 | 1.53 | 1.50 | 1.35 to 1.65 (project row) |
