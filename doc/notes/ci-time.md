@@ -4,4 +4,4 @@
 
 ## Drawn core
 
-Once thr_stage was simulated from its extraction, the dac sweep, which drives thr_stage through a .dc sweep of 12,750 points, slowed from 90 s to about 30 min a run at tt. The extraction leaves nodes that only capacitors touch, and the sweep had no DC path for them. With a 1 TOhm shunt on every node (option rshunt, as the transient benches already had) one run at tt took 2 min (`signoff sim signoff/limen.toml dac --corner tt --samples 0`). In the clean-clone CI of that landing, started at the end of the work, most dac samples took 2 to 5 min but some were still running after 15 min, so the dac row's 93 sweeps again set the wall time, and that CI had not finished when the work stopped. The threshold, delay and hysteresis benches became shorter with the 0.7 us probe. The next step is a dac deck that finds each code's trip from fewer sweep points, or a sweep of only the codes around each carry.
+Once thr_stage was simulated from its extraction, the dac sweep, which drives thr_stage through a .dc sweep of 12,750 points, slowed from 90 s to about 30 min a run at tt. The extraction leaves nodes that only capacitors touch, and the sweep had no DC path for them. With a 1 TOhm shunt on every node (option rshunt, as the transient benches already had) one run at tt took 2 min (`signoff sim signoff/limen.toml dac --corner tt --samples 0`). The clean-clone CI of that landing (`bash .ci/run`, empty HOME) took 37 min 59 s of wall time and 289 CPU-minutes. Most dac samples took 2 to 5 min, but tt sample 7 had not finished after 30 min and gave no value, so the dac row's 93 sweeps again set the wall time. That run ended SIGNOFF FAIL on that time-out and on one clip_margin sample that stopped with a time step too small, both since listed in signoff/pending; it was not repeated. The threshold, delay and hysteresis benches became shorter with the 0.7 us probe. The next step is a dac deck that finds each code's trip from fewer sweep points, or a sweep of only the codes around each carry.
