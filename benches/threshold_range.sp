@@ -89,9 +89,8 @@ foreach code 1 128 255
         alterparam charge=0
       end
       reset
-* A 1 TOhm shunt on every node lets the servo's gigaohm nodes converge at
-* the operating point. It is about a thousand times the OTA's output
-* resistance.
+* A 1 TOhm shunt on every node helps the operating point converge. It is
+* far above the servo OTA's output resistance.
       option method=gear reltol=1e-4 rshunt=1e12
       let tend = 0.52u + (stop - start)/rate
       let thit = tend + 1.2u
