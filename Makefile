@@ -8,7 +8,7 @@ CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := preamp thr_stage
 
-.PHONY: all netlists logic layout schematics sim test check crossings spread clean
+.PHONY: all netlists logic layout schematics sim flow test check crossings spread clean
 
 all: netlists logic layout
 
@@ -47,6 +47,10 @@ schematics:
 
 sim: netlists logic
 	signoff sim signoff/limen.toml channel --corner tt --samples 0
+
+# disc_ctrl through the stock OpenROAD flow alone, outside signoff
+flow:
+	bash flow/run.sh build/flow
 
 # range crossings, outside CI: ss hot, ff at 1.08 V, passives at the opposite corner
 CROSS_BENCHES := preamp servo_loop threshold delay hysteresis

@@ -25,13 +25,16 @@ module disc_ctrl #(
     localparam logic [1:0] MEDIUM = 2'b01;
     localparam logic [1:0] NORMAL = 2'b00;
 
-    logic       gated_clk;
-    logic       clock_enable;
-    logic [7:0] thr_q;
-    logic [3:0] hys_q;
-    logic [1:0] phase;
-    logic [9:0] count;
-    logic [9:0] phase_last;
+    logic        gated_clk;
+    logic        clock_enable;
+    logic [7:0]  thr_q;
+    logic [3:0]  hys_q;
+    logic [1:0]  phase;
+    logic [9:0]  count;
+    logic [9:0]  phase_last;
+    logic [10:0] thr_scaled;
+    logic [10:0] hys_room;
+    logic [3:0]  hys_limit;
 
     // ------------------------------------------------------------------------
     // Clock gate
@@ -89,6 +92,19 @@ module disc_ctrl #(
     end
 
     // ------------------------------------------------------------------------
+    // Hysteresis limit
+    // ------------------------------------------------------------------------
+    // The applied hysteresis stays at least 2 mV below the threshold, or the
+    // falling trip point drops under the baseline and out sticks high after a
+    // small pulse. At 0.9375 mV and 1.3333 mV per code this is
+    // hys <= (45 thr - 96) / 64, rounded down and never below zero. From
+    // threshold code 24 up the bound is 15 or more, so only five bits enter
+    // the product.
+    assign thr_scaled = 11'd45 * {6'd0, thr_q[4:0]};
+    assign hys_room   = (thr_scaled > 11'd96) ? thr_scaled - 11'd96 : 11'd0;
+    assign hys_limit  = (thr_q > 8'd23) ? 4'd15 : hys_room[9:6];
+
+    // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
     always_comb begin
@@ -97,7 +113,7 @@ module disc_ctrl #(
     end
 
     assign thr_b = thr_q[3:0];
-    assign hys   = hys_q;
+    assign hys   = (hys_q > hys_limit) ? hys_limit : hys_q;
     assign acq   = phase;
 
 endmodule
