@@ -70,8 +70,8 @@ def nand2(prefix, x, y, a, b, z, wn=1.0, wp=1.0):
 P = dict(
     wg=36, lg=0.5, ngg=4, wgt=11, ngt=5,
     rdl=36, rcl=24,
-    wd=8, ld=1, ngd=2, wdt=8,
-    wl=1.5, ll=0.2, wx=2.1, wo=3, wos=4,
+    wd=8, ld=1, ngd=2, wdt=6,
+    wl=1.5, ll=0.2, wx=2.1, wo=3, wos=3,
     wn=6, whc=0.5, lhc=2.5, ch=28.4, wdbn=1, wdbp=2, wrn=1, wrp=4,
 )
 for arg in sys.argv[1:]:
@@ -111,9 +111,9 @@ mos("p", "MLB", X1 + 580, Y1 + 60, "regen_b", "regen_b", "vdd", P["wl"], P["ll"]
 text("pair: 8 um^2 a device for 2 mV sigma", X1, Y1 + 130)
 mos("n", "MDP", X1 + 180, Y1 + 200, "regen_a", "gain_p", "regen_tail", P["wd"], P["ld"], int(P["ngd"]))
 mos("n", "MDN", X1 + 500, Y1 + 200, "regen_b", "gain_n", "regen_tail", P["wd"], P["ld"], int(P["ngd"]))
-text("tail: 40 uA, set by the slew of the latch nodes", X1, Y1 + 270)
+text("tail: 30 uA for the power limit, 0.1 ns slower at 20 fC than 40 uA", X1, Y1 + 270)
 mos("n", "MDT", X1 + 340, Y1 + 340, "regen_tail", "nbias", "vss", P["wdt"], 1)
-text("single-ended output: three times the diode against a 20 uA sink, so single rises only once the latch has flipped", X1, Y1 + 410)
+text("single-ended output: three times the diode against a 15 uA sink, so single rises only once the latch has flipped", X1, Y1 + 410)
 mos("p", "MO", X1 + 100, Y1 + 480, "single", "regen_a", "vdd", P["wo"], P["ll"])
 mos("n", "MOS", X1 + 100, Y1 + 600, "single", "nbias", "vss", P["wos"], 1)
 
