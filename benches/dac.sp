@@ -48,9 +48,10 @@ rdecb   decbs  decb   1k
 * ----------------------------------------------------------------------------
 * The code is a swept voltage, and every line ramps linearly across the code
 * interval before the one where it changes, so integer codes see clean levels.
-* The sweep takes 50 points per code (24 mV of line a step) because Newton
-* from the previous point often fails for steps of 60 mV or more, and every
-* failure falls back to a gmin-stepping operating point.
+* The sweep takes 100 points per code (12 mV of line a step) because Newton
+* from the previous point fails now and then for steps of 24 mV or more, and
+* every failure falls back to a gmin-stepping operating point, which on the
+* extracted thr_stage can take minutes.
 .func bit(m, w) {floor(m/w) - 2*floor(m/(2*w))}
 .func ramp(c, w) {bit(floor(c), w) + (c - floor(c))*(bit(floor(c) + 1, w) - bit(floor(c), w))}
 
@@ -99,13 +100,14 @@ rb0     b0s    b0     1k
 set num_threads=1
 * A 1 TOhm shunt on every node gives the extraction's capacitor-only nodes a
 * DC path. Without it the sweep on the extracted thr_stage ran 15 times slower.
-option rshunt=1e12
+* KLU takes a third off the sweep's time.
+option rshunt=1e12 klu
 save o1p o1n o2p o2n
 setplot new
 set results = $curplot
-dc vcode 0 255.001 0.02
+dc vcode 0 255.0005 0.01
 
-* sweep check, every 50th point is an integer code
+* sweep check, every 100th point is an integer code
 let points = 0
 let settled = 0
 strcmp same $curplot $results
@@ -116,11 +118,11 @@ if $same ne 0
 end
 
 * end-point fit
-if points = 12751 and settled
+if points = 25501 and settled
   let trips = vector(256)
   let code = 0
   while code < 256
-    let trips[code] = sweep[50*code]
+    let trips[code] = sweep[100*code]
     let code = code + 1
   end
   let lsbv    = (trips[255] - trips[0])/255
@@ -144,7 +146,7 @@ if points = 12751 and settled
     echo "dac: non-positive LSB, no figures"
   end
 else
-  echo "dac: $&points of 12751 sweep points converged or the loop did not settle, no figures"
+  echo "dac: $&points of 25501 sweep points converged or the loop did not settle, no figures"
 end
 .endc
 .end

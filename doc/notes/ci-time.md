@@ -5,3 +5,7 @@
 ## Drawn core
 
 Once thr_stage was simulated from its extraction, the dac sweep, which drives thr_stage through a .dc sweep of 12,750 points, slowed from 90 s to about 30 min a run at tt. The extraction leaves nodes that only capacitors touch, and the sweep had no DC path for them. With a 1 TOhm shunt on every node (option rshunt, as the transient benches already had) one run at tt took 2 min (`signoff sim signoff/limen.toml dac --corner tt --samples 0`). The clean-clone CI of that landing (`bash .ci/run`, empty HOME) took 37 min 59 s of wall time and 289 CPU-minutes. Most dac samples took 2 to 5 min, but tt sample 7 had not finished after 30 min and gave no value, so the dac row's 93 sweeps again set the wall time. That run ended SIGNOFF FAIL on that time-out and on one clip_margin sample that stopped with a time step too small, both since listed in signoff/pending; it was not repeated. The threshold, delay and hysteresis benches became shorter with the 0.7 us probe. The next step is a dac deck that finds each code's trip from fewer sweep points, or a sweep of only the codes around each carry.
+
+## DAC sweep without gmin fall-backs
+
+With 50 points per code the sweep on the extracted thr_stage fell back to gmin stepping 39 times at tt alone, and up to 89 times in some mismatch samples, which took 10 to over 30 minutes a run. With 100 points per code (12 mV of line a step) and the KLU solver, the nominal run at tt falls back once, for its first point, and takes 2 min 5 s (`signoff sim signoff/limen.toml dac --corner tt --samples 0`), against 1 min 56 s before. The first seven mismatch samples at tt (`--samples 7 -j 2`), among them the sample that had timed out, each fell back once and finished in about 2 minutes, with |DNL| at most 0.197 LSB and no reversal. A sweep that ramps the lines fast outside the switches' transition region fell back 120 times and was dropped. A transient sweep of the codes with an integrating trip loop needed reltol 1e-5 to agree with the operating points within 40 uV, took 2 min 52 s, and stopped with a time step too small at node ibias when its maximum step was raised. It was dropped too.
