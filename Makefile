@@ -8,7 +8,7 @@ CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := preamp thr_stage
 
-.PHONY: all netlists logic layout schematics sim flow test check crossings spread clean
+.PHONY: all netlists logic layout schematics sim flow model-plots test check crossings spread clean
 
 all: netlists logic layout
 
@@ -51,6 +51,11 @@ sim: netlists logic
 # disc_ctrl through the stock OpenROAD flow alone, outside signoff
 flow:
 	bash flow/run.sh build/flow
+
+# model plots from the typical corner, outside CI
+model-plots: netlists logic layout
+	signoff sim signoff/limen.toml model --corner tt --samples 0 --out build/model_plots
+	python3 tools/plot_model.py build/model_plots/spec/model/tt doc
 
 # range crossings, outside CI: ss hot, ff at 1.08 V, passives at the opposite corner
 CROSS_BENCHES := preamp servo_loop threshold delay hysteresis
