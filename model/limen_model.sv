@@ -25,6 +25,7 @@ module limen_model #(
     parameter real FALL_DELAY_S   = 3.0e-9,
     parameter real HOLD_LAG_S     = 0.0,
     parameter real HOLD_S         = 1.1e-6,
+    parameter real HOLD_TIMEOUT_S = 5.1e-6,
 
     // servo
     parameter real RESIDUAL_V     = 0.0,
@@ -186,7 +187,9 @@ module limen_model #(
             decision   = 1'b1;
             if (now < hold_start || now >= hold_end)
                 hold_start = rise_due + HOLD_LAG_S;
-            hold_end   = 1.0e3;
+            // A decision that stays high times the hold out, so that a DC
+            // error above the trip cannot freeze the servo.
+            hold_end   = rise_due + HOLD_TIMEOUT_S + HOLD_S;
             if (!blank)
                 fired <= #(later(rise_due, now) * PS) 1'b1;
         end else if (decision && o1 < A1 * falling_v) begin
@@ -200,7 +203,8 @@ module limen_model #(
             if (fall_due <= rise_due)
                 fall_due = rise_due + 1.0e-12;
             decision = 1'b0;
-            hold_end = fall_due + HOLD_S;
+            if (fall_due + HOLD_S < hold_end)
+                hold_end = fall_due + HOLD_S;
             fired <= #(later(fall_due, now) * PS) 1'b0;
         end
 

@@ -73,6 +73,7 @@ P = dict(
     wd=8, ld=1, ngd=2, wdt=6,
     wl=1.5, ll=0.2, wx=2.1, wo=3, wos=3,
     wn=6, whc=0.5, lhc=2.5, ch=28.4, wdbn=1, wdbp=2, wrn=1, wrp=4,
+    wtc=0.3, ltc=16, ct=20,
 )
 for arg in sys.argv[1:]:
     k, v = arg.split("=")
@@ -138,12 +139,24 @@ nor2("LE", X3 + 1240, Y3 + 40, "acq_any", "blank", "enable")
 X4, Y4 = -400, 300
 text("hold one-shot: dec empties CH, then 0.5 uA from pbias recharges it to the inverter threshold in about 1.1 us, long enough for the servo input filter to let the hit pass", X4, Y4 - 40)
 mos("p", "MHC", X4 + 100, Y4 + 40, "hold_ramp", "pbias", "vdd", P["whc"], P["lhc"])
-mos("n", "MHD", X4 + 100, Y4 + 160, "hold_ramp", "dec", "vss", 1, 0.13)
+mos("n", "MHD", X4 + 100, Y4 + 160, "hold_ramp", "dec", "hold_stack", 2, 0.13)
+mos("n", "MHE", X4 + 100, Y4 + 250, "hold_stack", "fresh", "vss", 2, 0.13)
 cmim("CH", X4 + 260, Y4 + 100, "hold_ramp", "vss", P["ch"], P["ch"])
 text("long channel on the first inverter to limit the crossbar current of the slow ramp", X4 + 380, Y4 - 15)
 inv("H1", X4 + 420, Y4 + 40, "hold_ramp", "hold_n", 0.5, 1, 0.5)
 inv("H2", X4 + 580, Y4 + 40, "hold_n", "hold_drive")
 inv("H3", X4 + 740, Y4 + 40, "hold_drive", "hold", 0.5, 1)
+
+# hold time-out
+X5, Y5 = -400, 700
+text("hold time-out: a decision high for longer than about 5 us stops emptying CH, so the servo resumes after the hold's 1.1 us and a DC error above the trip cannot freeze it", X5, Y5 - 40)
+text("the time-out must outlast the 3.4 us for which the hysteresis bench keeps the decision high", X5, Y5 - 20)
+mos("p", "MTC", X5 + 100, Y5 + 40, "stuck_ramp", "pbias", "vdd", P["wtc"], P["ltc"])
+mos("n", "MTD", X5 + 100, Y5 + 160, "stuck_ramp", "decb", "vss", 0.5, 0.13)
+cmim("CT", X5 + 260, Y5 + 100, "stuck_ramp", "vss", P["ct"], P["ct"])
+inv("T1", X5 + 420, Y5 + 40, "stuck_ramp", "stuck_n", 0.5, 1, 0.5)
+inv("T2", X5 + 580, Y5 + 40, "stuck_n", "stuck")
+inv("T3", X5 + 740, Y5 + 40, "stuck", "fresh")
 
 # ports
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "o2p"), ("ipin", "o2n"), ("ipin", "acq1"),

@@ -12,7 +12,11 @@ The model shows the same state from power-up. With the decision high at the end 
 
 ## 3 Fix
 
-Each code of `benches/model/threshold.sp` is now a separate ngspice run, and the deck prints no threshold when out starts high or rises before the probe's positive ramp. The power-up case at low codes is not fixed in the circuit. A time-out on the hold, or the hold gated off during acquisition, would remove it.
+Each code of `benches/model/threshold.sp` is now a separate ngspice run, and the deck prints no threshold when out starts high or rises before the probe's positive ramp.
+
+The circuit now times the hold out. In out_driver a second ramp (0.3/16 um PMOS from pbias into a 20 x 20 um cap_cmim, emptied while decb is high) runs while the decision is high, and once it has crossed its inverter's threshold the discharge of the hold capacitor is cut off, so the hold ends about 1.1 us later even when the decision stays high. In DC the hold is therefore always released, and the second solution is gone. The time-out must outlast the 3.4 us for which the hysteresis bench keeps the decision high. A first size (0.3/8 um) held for 3.35 us at ff_hot and was lengthened. The model carries the same time-out (HOLD_TIMEOUT_S, 5.1 us from the rise, taken from the hold_release bench at tt and not fitted per corner).
+
+The hold_release bench steps the input by 20 mV above the code-12 trip and times out's fall. With the time-out the hold lasts 6.20, 6.76 and 5.73 us and out falls 9.18, 9.69 and 9.16 us after the step at tt, ss_cold and ff_hot (`signoff sim signoff/limen.toml hold_release --corner CORNER --samples 0`). Without it, out stayed high to the end of the run at tt. hys_top_mv was unchanged within 0.01 mV at every corner, and the channel bench at tt gave errors = 0 and acquire_us = 8.1. The model's low_code scenario now ends with a baseline of 0.000 mV at 100 us.
 
 ## 4 Commands
 
