@@ -35,7 +35,7 @@ The first review found the following cases.
      - The output driver's offset was left out of the spread, and a fast driver pair alone adds about 1.9 mV at the input.
      - high
      - A low-offset gain stage heads the driver; spread and delay are one budget.
-     - threshold_spread (30 samples, three corners) and delay_20fc; make spread GROUP=out_driver gives 0.62 and 1.11 mV at ss_cold and ff_hot (doc/spread.md). Neither row is met.
+     - threshold_spread (30 samples, three corners) and delay_20fc; make spread GROUP=out_driver gives 0.62 and 1.11 mV at ss_cold and ff_hot (doc/spread.md). Neither row is met (1.17 to 1.45 mV and 4.16 to 4.33 ns).
    * - R4
      - A plain gm-C output gives a DC loop gain well below 1, so most of the preamplifier offset stays.
      - high
@@ -45,12 +45,12 @@ The first review found the following cases.
      - Clipped 80 fC hits at 400 kHz leave a positive-lobe deficit that the servo turns into a rate-dependent baseline shift.
      - medium
      - Integrator held from each leading edge for about 300 ns.
-     - channel bench (baseline_mv with 80 fC hits); baseline_shift on the model, not yet covered (model not built).
+     - channel bench (baseline_mv with 80 fC hits); baseline_shift on the model bench (80 fC hits at 400 kHz, 0.63 mV at tt).
    * - R6
      - Hits during fast acquisition move the baseline by millivolts, and a released blank mid-hit gives a late edge.
      - high
      - Hold in every speed, medium speed last, blank released only with the decision low, reacquire port.
-     - channel bench from the supply ramp with 80 fC hits (errors, acquire_us). The hand-over cases are not yet covered.
+     - channel bench from the supply ramp with 80 fC hits (errors, acquire_us); cases_codes (80 fC hits 20 ns before each hand-over) and cases_reset (reset in mid-run) on transistors at every corner.
    * - R7
      - Code 255 needs more than the preamplifier's swing, so high codes never fire.
      - high
@@ -60,7 +60,7 @@ The first review found the following cases.
      - Hysteresis above the threshold holds the output high after a small pulse.
      - medium
      - disc_ctrl limits hysteresis to the threshold less 2 mV.
-     - not yet covered (the limit is not built).
+     - logic bench (the limit for all 4,096 code pairs); cases_codes hysteresis_limit case on transistors (threshold code 8 with hysteresis code 15, applied as code 4).
    * - R9
      - Large matched gates on the preamplifier node add 0.7 to 1 ns at ss_cold.
      - high
@@ -100,12 +100,12 @@ The second review, and three further readings of the revised plan, found the fol
      - At code 255 the preamplifier clips at the trip level, so a channel 1 % off never fires.
      - high
      - Clipped output at least 1.2 times the code-255 trip at every corner.
-     - clip_margin bench (clip_margin_pct over 30 samples at every corner) and errors_255; clip_margin is not met at ff_hot.
+     - clip_margin bench (clip_margin_pct over 30 samples at every corner) and errors_255.
    * - S3
      - A pulse below a code-192 threshold straddling the fast-to-medium hand-over leaves a baseline error that outlasts acquisition.
      - medium
      - Four speeds with slewed hand-overs. With the undivided servo the three acquisition codes share one speed, and the only hand-over steps the tail from 4 to 1 uA over about 2 us.
-     - not yet covered (model and hand-over cases not built).
+     - model bench handover_error_mv (20 fC below a code-192 threshold straddling each hand-over, held at 0.3 mV by 20 us); cases_reset straddle case on transistors at the first hand-over.
    * - S4
      - If the hold followed the blanked output, no hit would be held during acquisition.
      - medium
@@ -120,7 +120,7 @@ The second review, and three further readings of the revised plan, found the fol
      - Abrupt speed hand-overs leave straddle residues near 0.3 mV at 20 us.
      - high
      - Every hand-over slewed over at least 1 us; phases sized with the model.
-     - servo_ota bench handover_us; model cases not yet covered.
+     - servo_ota bench handover_us; model bench handover_error_mv.
    * - R14
      - At code 255 and 1.08 V the stage loads drop too much for the driver's tail.
      - medium
@@ -160,7 +160,7 @@ The second review, and three further readings of the revised plan, found the fol
      - The driver needs more current than budgeted, and the power sum missed the hysteresis currents.
      - medium
      - Driver sized from gm/I, every standing current in the sum.
-     - power_typical (682 uW at tt, not met).
+     - power_typical; the out_driver's regenerating tail and sink were cut to 30 and 15 uA to meet it (doc/notes/power-typical.md).
    * - R22
      - gm/I at ff_hot is lower than assumed, so A2 is 1.3 and the spread reaches 1.03 mV.
      - high
@@ -175,7 +175,7 @@ The second review, and three further readings of the revised plan, found the fol
      - 24 flip-flops clocked at 40 MHz take most of the power margin.
      - medium
      - disc_ctrl gates its clock once acquisition has ended.
-     - rtl/disc_ctrl.sv uses the kit's clock-gate cell; the flow's power report is not yet run.
+     - rtl/disc_ctrl.sv uses the kit's clock-gate cell, and the logic bench checks that the registers see no clock edge while gated; the flow's power report is not read.
    * - R25
      - With series DAC cells no single branch current equals the threshold, so a current read misses DNL.
      - medium

@@ -23,32 +23,34 @@ limen is the leading-edge timing discriminator of one channel of a drift-tube mu
 
 ## 1 Design
 
-The leaves are xschem schematics in `xschem/` (four of them written by the generators in `tools/`, as their banners say), the analog top `limen_channel` is SPICE in `spice/`, and the logic `disc_ctrl` is SystemVerilog in `rtl/`. The core, preamp and thr_stage, is drawn by the Magic scripts in `layout/` and simulated from its extraction (doc/layout-preamp.png, doc/layout-thr_stage.png). Benches are plain ngspice decks in `benches/`, and `measure/` holds the Python that reads the channel bench's waveforms. The studies kept out of CI are in `studies/`: `make spread` (the spread block by block, doc/spread.md), `make crossings` (doc/crossings.md) and the node delay split.
+The leaves are xschem schematics in `xschem/` (four of them written by the generators in `tools/`, as their banners say), the analog top `limen_channel` is SPICE in `spice/`, and the logic `disc_ctrl` is SystemVerilog in `rtl/`. The core, preamp and thr_stage, is drawn by the Magic scripts in `layout/` and simulated from its extraction. Benches are plain ngspice decks in `benches/`, the real-number model of the channel is in `model/` with its characterisation decks in `benches/model/`, the logic's testbenches are in `tb/`, and `flow/` runs disc_ctrl through the kit's stock OpenROAD flow. `measure/` holds the Python of the command benches and post scripts. The studies kept out of CI are in `studies/`: `make spread` (the spread block by block, doc/spread.md), `make crossings` (doc/crossings.md) and the node delay split. The datasheet is doc/datasheet.md.
 
 ## 2 Results
 
-The following table gives the figures of this landing. The spread comes from the threshold bench's 30 mismatch samples at each corner in `signoff run signoff/limen.toml`, with the drawn core extracted. The other figures come from `signoff sim` of each bench at each corner with `--samples 0` on the schematic, except the extracted delay at ss_cold, which is the node study of doc/spread.md. Rows that are not met stand in `signoff/pending` with their reasons.
+The following table gives the main figures, with the drawn core extracted. They come from the runs named in the datasheet's section 5, which lists every figure with its source. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Missed hits and extra edges from power-up | channel | 0 | 0 | 0 | 0 |
-| Acquisition time from the supply's 90 % point | channel | 8.1 us | 13.1 us | 15.6 us | at most 20 us |
-| Threshold at code 64 | threshold | 59.0 mV | 55.3 mV | 63.4 mV | 45 to 75 mV |
-| Threshold spread, one sigma | threshold | 1.22 mV | 1.13 mV | 1.44 mV | at most 1.0 mV |
-| Delay at 20 fC | delay | 3.75 ns | 3.78 ns (4.22 ns extracted) | 4.01 ns | at most 3 ns |
-| Walk, 20 fC less 80 fC | delay | 0.48 ns | 0.40 ns | 0.64 ns | at most 1.2 ns |
-| Hysteresis at code 15 | hysteresis | 22.5 mV | 22.3 mV | 23.6 mV | 14 to 26 mV |
-| Hysteresis at code 0 | hysteresis_zero | 3.4 mV | 3.0 mV | 4.1 mV | reported |
-| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 665 uW (682 uW on the schematic) | | | at most 650 uW |
-| Servo phase margin, normal mode | servo_loop | 75.4 deg | 73.1 deg | 77.9 deg | at least 60 deg |
-| Servo phase margin, fast mode | servo_loop | 71.6 deg | 66.2 deg | 74.1 deg | at least 60 deg |
-| Preamplifier gain A1 | preamp | 1.52 | 1.53 | 1.50 | 1.35 to 1.65 (project row) |
-| Clip margin at code 255, worst of 30 samples | clip_margin | 23.9 % | 25.1 % | 23.3 % | at least 20 % (project row) |
-
-The DAC rows (DNL and reversals) are judged in the same signoff run. An empty cell was not printed by that run. The datasheet, which will carry every figure with its source, is not written yet.
+| Acquisition time from the supply's 90 % point | channel | 8.1 us | 13.1 us | 13.1 us | at most 20 us |
+| Threshold at code 64 | threshold | 59.4 mV | 60.4 mV | 58.0 mV | 45 to 75 mV |
+| Threshold spread, one sigma | threshold | 1.25 mV | 1.17 mV | 1.45 mV | at most 1.0 mV |
+| DAC largest DNL, 30 samples | dac | 0.20 LSB | 0.24 LSB | 0.16 LSB | at most 0.8 LSB |
+| Delay at 20 fC | delay | 4.16 ns | 4.33 ns | 4.29 ns | at most 3 ns |
+| Walk, 20 fC less 80 fC | delay | 0.53 ns | 0.43 ns | 0.64 ns | at most 1.2 ns |
+| Hysteresis at code 15 | hysteresis | 23.4 mV | 24.4 mV | 22.6 mV | 14 to 26 mV |
+| Hysteresis at code 0 | hysteresis_zero | 4.4 mV | 4.0 mV | 5.0 mV | reported |
+| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 648 uW | | | at most 650 uW |
+| Servo phase margin, normal mode | servo_loop | 75.8 deg | 73.3 deg | 78.5 deg | at least 60 deg |
+| Servo phase margin, acquisition | servo_loop | 72.2 deg | 66.5 deg | 74.9 deg | at least 60 deg |
+| Clip margin at code 255, worst of 30 samples | clip_margin | 24.6 % | 25.9 % | 23.6 % | at least 20 % |
+| Input-referred noise to 100 MHz, estimate | noise | 147 uV | 144 uV | 151 uV | at most 500 uV |
+| 20 fC delay, model less transistors | model | 44 ps | 95 ps | 88 ps | at most 200 ps |
+| Baseline shift, 80 fC at 400 kHz (model) | model | 0.63 mV | 0.87 mV | 0.55 mV | under 1 mV, stretch |
+| disc_ctrl slack, slow and fast corners, 5 % derate | flow | setup 16.8 and 18.5 ns, hold 0.50 and 0.15 ns | | | at least 0 |
 
 ## 3 Use
 
-The tools are those of the chip machine: xschem, ngspice with its Icarus co-simulation, Icarus Verilog, Magic, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest and the klayout module, and `signoff`. signoff is the project's sign-off tool and must be installed. Only a last line of SIGNOFF PASS from it is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The tools are those of the chip machine: xschem, ngspice with its Icarus co-simulation, Icarus Verilog, Magic, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest and the klayout module, and `signoff`. signoff is the project's sign-off tool and must be installed. Only a last line of SIGNOFF PASS from it is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`make sim` builds the netlists and the logic, then runs the whole channel with disc_ctrl from a supply ramp at the typical corner and prints its figures. `make check` is the test command: it builds the netlists, the logic and the layouts, runs the pytest suite and then `signoff run` on every configuration in `signoff/` (the channel in limen.toml, and the drawn preamp and thr_stage alone).
+`make sim` builds the netlists and the logic, then runs the whole channel with disc_ctrl from a supply ramp at the typical corner and prints its figures. `make check` is the test command: it builds the netlists, the logic and the layouts, runs the pytest suite and then `signoff run` on every configuration in `signoff/` (the channel in limen.toml, and the drawn preamp and thr_stage alone). `make flow` runs disc_ctrl through the OpenROAD flow alone, and `make model-plots` redraws the model plots of the datasheet from a model run at tt.

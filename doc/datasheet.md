@@ -1,0 +1,208 @@
+# limen leading-edge discriminator, datasheet
+
+## 1 Description
+
+limen is the leading-edge timing discriminator of one channel of a drift-tube muon readout chip in IHP SG13G2. It compares the shaper's differential bipolar pulse with an 8-bit threshold of 0.94 mV per code and gives one CMOS pulse per hit into a 30 fF TDC input. The channel-to-channel threshold spread is set without trim. A continuous gm-C servo around the preamplifier nulls the offsets of the preamplifier and of the shaper while hits arrive, because a bipolar shaper pulse has zero net area. The threshold and the hysteresis are injected after the servoed stage, where the servo never sees them, so the spread that is left comes from the stages after the preamplifier, divided by its gain of 1.5.
+
+The channel runs from 1.08 to 1.32 V over -20 to 85 C and draws 10 uA of bias from the bench. The logic, disc_ctrl, holds the codes and steps the servo through its acquisition sequence after reset.
+
+## 2 Block diagram
+
+The signal path and the servo loop are shown below.
+
+```
+            +-----------+  o1p/o1n   +---------------+  o2p/o2n  +------------+
+ inp/inn -->|  preamp   |----------->|   thr_stage   |---------->| out_driver |--> out (30 fF)
+ (shaper)   | A1 = 1.5  |     |      | DAC current   |<----------| gain stage |
+            +-----------+     |      | across R_T    |  dec/decb | to CMOS,   |
+               ^ aux pair     |      | hysteresis    |           | blank, hold|
+               | vc        rhigh     +---------------+               |
+            +-----------+            ^        ^ hys[3:0]         hold |
+            | servo_ota |<---------------------------------------------+
+            | cap_cmim  |       +---------+
+            +-----------+       | thr_dac |  thr_t[14:0] thr_b[3:0]
+               ^ acq[1:0]       +---------+
+            +----------------------------------------------------------+
+            | disc_ctrl: code registers, thermometer decode,           |
+            | hysteresis limit, acquisition sequencer, clock gate      |
+            +----------------------------------------------------------+
+            bias_gen: ibias (10 uA from the bench) to every block
+```
+
+The blocks are listed in the following table.
+
+| Block | Function |
+|---|---|
+| preamp | NMOS pair (L = 0.5 um) with rppd and rhigh source degeneration and rppd loads, gain 1.5, auxiliary degenerated pair into the loads for the servo |
+| servo_ota | gm-C integrator on 10 pF of cap_cmim, sensing the preamplifier output through rhigh, with a hold input and an acquisition speed |
+| thr_stage | NMOS pair with its degeneration in two 2 kOhm rppd halves, threshold and hysteresis currents across the degeneration, rppd loads, cross-coupled pair biased by the hysteresis code |
+| thr_dac | 15 unary cells of 16 LSB and 4 binary cells, each a PMOS source and an NMOS sink in series, steered across the thr_stage degeneration or into its tail |
+| out_driver | resistively loaded gain stage of about 2.6, regenerating differential to single-ended stage, decision lines, blanking latch, hold one-shot and the output NOR into 30 fF |
+| bias_gen | mirrors the 10 uA bias to every block, a spare output for a later converter |
+| disc_ctrl | SystemVerilog: code registers, thermometer decode, hysteresis limit, acquisition sequencer and clock gate |
+
+## 3 Ports and codes
+
+The channel's ports are listed in the following table. The analog top is `limen_channel` (spice/limen_channel.sp) and the logic is `disc_ctrl` (rtl/disc_ctrl.sv).
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | input | shaper output, positive pulse on inp, common mode 0.70 V |
+| ibias | input | 10 uA sunk from the bench into a diode-connected NMOS |
+| ispare | output | spare copy of the bias (5 uA sink) for a later converter |
+| thr_code[7:0] | logic input | threshold, 0.9375 mV per code at the shaper output, code 64 = 60 mV |
+| hys_code[3:0] | logic input | hysteresis, 1.333 mV per code, code 15 = 20 mV |
+| load | logic input | copies thr_code and hys_code into the code registers |
+| reacquire | logic input | restarts the acquisition sequence |
+| clk, rst_n | logic input | 40 MHz clock, reset asserted low |
+| out | output | CMOS, high while the input is above the threshold |
+
+The analog block takes the decoded lines from disc_ctrl, as listed in the following table.
+
+| Line | Meaning |
+|---|---|
+| thr_t14 to thr_t0 | thermometer decode of thr_code[7:4], each line 16 LSB |
+| thr_b3 to thr_b0 | thr_code[3:0], binary cells of 8, 4, 2 and 1 LSB |
+| hys3 to hys0 | applied hysteresis code, at most the threshold less 2 mV |
+| acq1, acq0 | servo speed: 00 normal, any other code acquisition |
+
+After reset the code registers hold threshold code 64 and hysteresis code 0. The applied hysteresis is min(hys_code, floor((45 thr_code - 96) / 64)) and never below zero, so that the falling trip point stays at least 2 mV above the baseline. From threshold code 24 up the full hysteresis code is applied.
+
+## 4 Operation
+
+### 4.1 Threshold
+
+The preamplifier drives the thr_stage pair. A DAC cell that is on sends its current from its PMOS source into the source of one pair device, through both degeneration halves, and out of the other source into its NMOS sink. A cell that is off sends the same current from its PMOS into the tail node and out through its NMOS. The stage therefore trips where the pair's currents are equal, at
+
+thr = n 2 I_thr R_T / A1
+
+at the input, with n about 1.13 from the body effect of the high side. The threshold is set by resistors and currents, and the pair's gm does not enter it. The DAC draws its full-scale current at every code, so the stage's currents and its output common mode do not move with the code.
+
+### 4.2 Hysteresis
+
+While the decision dec is high, the hysteresis cells inside thr_stage inject their current across the degeneration in the opposite sense, and the cross-coupled pair takes its tail from the same code. The falling trip point is then lower by about 1.5 mV per code, and the rising one stays where the DAC sets it. At hysteresis code 0 the cross-coupled pair carries no current, and the hysteresis that remains is that of the regenerating stage in out_driver (section 7).
+
+### 4.3 Servo and acquisition
+
+The servo OTA integrates the preamplifier output, sensed through rhigh, on 10 pF and drives the auxiliary pair's gate vc, which pulls the preamplifier output to zero on average. In normal mode (acq 00) the OTA's tail carries 1 uA and the loop's time constant is about 3.7 us. Any other code of acq adds 3 uA, which gives about 1.2 us for acquisition. The change between the two speeds is ramped over about 2 us by an RC on the tail switch, so that a pulse straddling it leaves almost no error. The loop is stable in both speeds (section 5). disc_ctrl steps acq through 11, 10 and 01 for 3 us, 1 us and 1 us after reset or reacquire, then holds 00 and gates the clock of its registers until the next load or reacquire.
+
+Hits above the threshold clip the preamplifier, and a clipped lobe no longer has zero area. The hold, taken from the decision before the blanking, therefore freezes the OTA's output copies from each rising decision until about 1.1 us after the decision has fallen, in every speed. The OTA's current is then steered into a follower of vc instead of being switched off at the capacitor, so the hold puts almost no charge on it. A decision that stays high for more than about 5 us times the hold out, so that a DC error above the trip cannot freeze the servo (hold_release in section 5).
+
+### 4.4 Output
+
+The output is low while acq is not 00. Once acq has returned to 00, the blanking is released only when the decision is low, so a hit in flight at the end of acquisition gives no late edge. Each pulse above the threshold then gives exactly one rising edge of out.
+
+## 5 Electrical characteristics
+
+The following table gives the figures at the three corners of the sign-off: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and ff_hot (ff, 1.32 V, 85 C, best case). The source column says whether a figure comes from the transistors with the drawn core extracted (preamp and thr_stage from their layout, capacitance only, the other blocks from their schematics) or from the model. Every transistor figure except the hysteresis at code 0, the hold release, the noise and the mode-change cases comes from one local `signoff run signoff/limen.toml` of commit 8ed40b5, and those four from `signoff sim signoff/limen.toml BENCH --corner CORNER --samples 0` (the hysteresis at code 0 and the hold release with the hold time-out of commit 18f26b7, which left the hysteresis at code 15 within 0.01 mV). A figure over 30 samples is the worst sample, except the spread, which is the sigma.
+
+| Parameter | Bench | Source | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Threshold at code 64 | threshold | extracted | 59.4 mV | 60.4 mV | 58.0 mV | 45 to 75 mV |
+| Threshold spread at code 64, one sigma of 30 samples | threshold | extracted | 1.25 mV | 1.17 mV | 1.45 mV | at most 1.0 mV, not met |
+| Threshold at codes 1, 128 and 255 | threshold_range | extracted | 1.7, 116.3, 243.3 mV | 1.6, 118.1, 244.0 mV | 1.8, 113.3, 239.9 mV | 0 to 240 mV span |
+| Missed or extra edges with 80 fC hits at code 255 | threshold_range | extracted | 0 | 0 | 0 | 0 |
+| DAC largest DNL, worst of 30 samples | dac | extracted | 0.20 LSB | 0.24 LSB | 0.16 LSB | at most 0.8 LSB |
+| DAC code steps that do not increase, 30 samples | dac | extracted | 0 | 0 | 0 | 0 |
+| Delay at 20 fC, threshold crossing to out | delay | extracted | 4.16 ns | 4.33 ns | 4.29 ns | at most 3 ns, not met |
+| Walk, delay at 20 fC less at 80 fC | delay | extracted | 0.53 ns | 0.43 ns | 0.64 ns | at most 1.2 ns |
+| Hysteresis at code 15 | hysteresis | extracted | 23.4 mV | 24.4 mV | 22.6 mV | 14 to 26 mV |
+| Hysteresis at code 0 | hysteresis_zero | extracted | 4.4 mV | 4.0 mV | 5.0 mV | reported |
+| Power, 80 fC at 400 kHz, hysteresis code 15 | power | extracted | 648 uW | | | at most 650 uW |
+| Missed hits and extra edges from power-up | channel | extracted | 0 | 0 | 0 | 0 |
+| Acquisition time from the supply's 90 % point | channel | extracted | 8.1 us | 13.1 us | 13.1 us | at most 20 us |
+| Missed hits and extra edges in the mode-change cases | cases_codes, cases_reset | extracted | 0 | 0 | 0 | 0 |
+| Servo phase margin, normal mode | servo_loop | extracted | 75.8 deg | 73.3 deg | 78.5 deg | at least 60 deg |
+| Servo phase margin, acquisition | servo_loop | extracted | 72.2 deg | 66.5 deg | 74.9 deg | at least 60 deg |
+| Servo time constant, normal mode | model (AC of the transistors) | extracted | 3.67 us | 3.58 us | 4.13 us | 2.5 to 6 us |
+| Servo time constant, acquisition | model (AC of the transistors) | extracted | 1.25 us | 1.25 us | 1.38 us | |
+| Release of a DC error 20 mV above the code-12 trip | hold_release | extracted | 9.2 us | 9.7 us | 9.2 us | at most 20 us |
+| Preamplifier gain A1 | preamp | extracted | 1.50 | 1.52 | 1.48 | 1.35 to 1.65 |
+| Clip margin at code 255, worst of 30 samples | clip_margin | extracted | 24.6 % | 25.9 % | 23.6 % | at least 20 % |
+| Input-referred noise, 1 Hz to 100 MHz | noise | extracted, estimate | 147 uV | 144 uV | 151 uV | at most 500 uV |
+| 20 fC delay, model less transistors | model | model | 44 ps | 95 ps | 88 ps | at most 200 ps |
+| Baseline shift, 80 fC hits at 400 kHz | model | model | 0.63 mV | 0.87 mV | 0.55 mV | under 1 mV, stretch |
+| Baseline at 20 us after a 20 fC pulse straddling a hand-over, worst | model | model | 0.001 mV | 0.003 mV | 0.002 mV | at most 0.3 mV |
+| Walk, delay at 10 fC less at 100 fC | model | model | 1.49 ns | 1.47 ns | 1.89 ns | reported |
+| Settling from power-up within 0.3 mV | model | model | 3.1 us | 4.7 us | 3.7 us | reported |
+
+The threshold law over all codes, from the model's scan, gives 0.95, 59.9 and 238.7 mV at codes 1, 64 and 255 at tt with a largest DNL of 0.09 LSB. On the transistors, the code-255 threshold is held by errors_255 (80 fC hits at code 255 never missed) and by the clip margin, so that a channel whose trip is high still fires.
+
+## 6 Input-referred noise
+
+The input-referred noise is estimated from `.noise` about the operating point at threshold code 64, hysteresis code 0 and normal servo speed (benches/noise.sp). ngspice has no periodic noise analysis, and the clocked logic and the regenerating stage are not represented by the linearised circuit, so the figure is an estimate. The output noise at o2p - o2n, integrated from 1 Hz to 100 MHz, is referred to the input by the gain at 1 MHz, because the servo removes the signal gain at low frequency while its own noise still reaches o2. The port's 1 kOhm resistors are noiseless in the bench, so the figure is the channel's own.
+
+The following table gives the estimate at each corner, from `signoff sim signoff/limen.toml noise --corner CORNER --samples 0`.
+
+| Corner | Gain to o2 at 1 MHz | Output noise at o2 | Input-referred noise |
+|---|---|---|---|
+| tt | 2.01 | 294 uV | 147 uV |
+| ss_cold | 2.13 | 307 uV | 144 uV |
+| ff_hot | 1.83 | 275 uV | 151 uV |
+
+Most of the noise lies above 10 MHz (doc/notes/noise-estimate.md), so the upper end of the band sets the figure.
+
+## 7 Hysteresis at the zero setting
+
+With the hysteresis code at 0 the cross-coupled pair of thr_stage carries no current, and the hysteresis that remains is the regenerating stage's own, divided by the gain in front of it. The hysteresis_zero bench measures it as the hysteresis bench does at code 15. It is 4.4, 4.0 and 5.0 mV at tt, ss_cold and ff_hot (extracted core, `signoff sim signoff/limen.toml hysteresis_zero --corner CORNER --samples 0`). The threshold rows are taken on the rising trip, which this hysteresis does not move.
+
+## 8 Real-number model
+
+model/limen_model.sv is a real-number SystemVerilog model of the channel, run under Icarus. It carries the threshold law with a fitted scale, offset and segment gain, the hysteresis, the residual offset, the preamplifier's gain and clip, the delay law t = t0 + k / sqrt(slope) in the input slope at the crossing, the hold, the servo's time constants with the ramped change of speed, and the blanking. The model bench (`python3 -m measure.model`) simulates the characterisation decks in benches/model/ through the same cells and corner that signoff gives it, fits the parameters, runs the model and compares it with the transistors. The delay law is fitted on 30, 50 and 80 fC, and its 20 fC delay is compared with the transistors' own 20 fC run.
+
+The following table compares the model with the transistors at each corner (model bench of the same signoff run).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 20 fC delay, model | 4.20 ns | 4.42 ns | 4.38 ns |
+| 20 fC delay, transistors | 4.16 ns | 4.33 ns | 4.29 ns |
+| Code-64 threshold, model | 59.9 mV | 60.7 mV | 58.6 mV |
+| Code-255 threshold, model | 238.6 mV | 241.3 mV | 234.0 mV |
+| Code-1 threshold, model | 0.95 mV | 1.18 mV | 0.80 mV |
+| Scan DNL, model | 0.087 LSB | 0.090 LSB | 0.083 LSB |
+
+The threshold law is fitted on codes 31, 32, 64 and 192 and is linear in the current, so the model lies 1 to 5 mV below the transistors' code-255 trip (243.3, 244.0 and 239.9 mV) and about 0.8 mV below their code-1 trip. The three acquisition codes share one time constant in the circuit, so two of the model's three hand-overs change nothing.
+
+The model runs what the transistors cannot run in CI: the threshold scan over all 256 codes, the walk from 10 to 100 fC, the settling from power-up over 1 ms, and a 20 fC pulse below a code-192 threshold straddling each hand-over. The following plots come from `make model-plots` at tt (tools/plot_model.py).
+
+![Threshold scan, model at tt](model-threshold.png)
+
+![Delay over charge, model at tt](model-walk.png)
+
+![Baseline from power-up, model at tt](model-settling.png)
+
+## 9 Logic
+
+disc_ctrl has 185 cells (2,731 um^2 at 42 % utilisation) after the kit's stock OpenROAD flow (flow/run.sh), with a 25 ns clock, a 5 % derate and the slow and fast Liberty corners of the kit. The following table gives the flow's figures, read with one corner loaded at a time.
+
+| Figure | Value |
+|---|---|
+| Violations after detailed routing | 0 |
+| Setup slack, slow corner | 16.79 ns |
+| Hold slack, slow corner | 0.50 ns |
+| Setup slack, fast corner | 18.51 ns |
+| Hold slack, fast corner | 0.15 ns |
+| Failed checks of the self-checking testbench | 0 |
+| Outputs unknown after reset | 0 |
+
+The self-checking testbench (tb/disc_ctrl_tb.sv) runs disc_ctrl with the model. It checks the reset values and the acquisition sequence, reacquire in mid-run, load, the decode of every threshold code, the hysteresis limit for all 4,096 code pairs, the clock gate, and one edge for a 40 fC pulse and none for 3 fC through the model. The reset test (tb/disc_ctrl_reset_tb.sv) counts every output bit that is X or Z after reset.
+
+## 10 Layout
+
+The core, preamp and thr_stage, is drawn by one Magic script each (layout/preamp.tcl, layout/thr_stage.tcl). The input pairs are common-centroid, ABBA over two rows with dummies, and the load and degeneration resistors are interleaved. Both cells are DRC clean and match their schematics in signoff's LVS, and every channel bench simulates their capacitance-only extraction. The plots below come from tools/layout_png.py.
+
+![preamp layout](layout-preamp.png)
+
+![thr_stage layout](layout-thr_stage.png)
+
+## 11 Limits not met
+
+Two binding rows of the specification are not met, and both stand in signoff/pending with their figures.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| Threshold spread | 1.25, 1.17 and 1.45 mV sigma | 1.0 mV | The out_driver's gain and regenerating pairs have only A1 A2, about 2, in front of them, and give 0.62 to 1.11 mV alone (doc/spread.md). A larger pair loads the thr_stage output and adds delay. |
+| Delay at 20 fC | 4.16 to 4.33 ns | 3 ns | The regenerating stage and its inverters take about 1.8 ns at ss_cold, and the driver's gain stage output 0.7 ns (doc/spread.md, section 3). |
+
+Three attempts on the out_driver, each trading one row against the other, are recorded in doc/notes/out_driver-spread-delay.md, and the power limit took 0.1 ns more of delay (doc/notes/power-typical.md). The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md). The NMOS sinks of the DAC deliver about 16 % more than its PMOS sources, which leaves the thr_stage pair little drain margin at code 255 and ff_hot.
