@@ -37,7 +37,7 @@ The blocks are listed in the following table.
 | servo_ota | gm-C integrator on 10 pF of cap_cmim, sensing the preamplifier output through rhigh, with a hold input and an acquisition speed |
 | thr_stage | NMOS pair with its degeneration in two 2 kOhm rppd halves, threshold and hysteresis currents across the degeneration, rppd loads, cross-coupled pair biased by the hysteresis code |
 | thr_dac | 15 unary cells of 16 LSB and 4 binary cells, each a PMOS source and an NMOS sink in series, steered across the thr_stage degeneration or into its tail |
-| out_driver | resistively loaded gain stage of about 2.6, regenerating differential to single-ended stage, decision lines, blanking latch, hold one-shot and the output NOR into 30 fF |
+| out_driver | resistively loaded gain stage of about 2.6, regenerating differential to single-ended stage, decision lines, blanking latch, hold one-shot with its time-out and the output NOR into 30 fF |
 | bias_gen | mirrors the 10 uA bias to every block, a spare output for a later converter |
 | disc_ctrl | SystemVerilog: code registers, thermometer decode, hysteresis limit, acquisition sequencer and clock gate |
 
@@ -127,7 +127,7 @@ The following table gives the figures at the three corners of the sign-off: tt (
 | Walk, delay at 10 fC less at 100 fC | model | model | 1.49 ns | 1.47 ns | 1.89 ns | reported |
 | Settling from power-up within 0.3 mV | model | model | 3.1 us | 4.7 us | 3.7 us | reported |
 
-The threshold law over all codes, from the model's scan, gives 0.95, 59.9 and 238.7 mV at codes 1, 64 and 255 at tt with a largest DNL of 0.09 LSB. On the transistors, the code-255 threshold is held by errors_255 (80 fC hits at code 255 never missed) and by the clip margin, so that a channel whose trip is high still fires.
+The threshold law over all codes, from the model's scan, gives 0.95, 59.9 and 238.6 mV at codes 1, 64 and 255 at tt with a largest DNL of 0.09 LSB. On the transistors, the code-255 threshold is held by errors_255 (80 fC hits at code 255 never missed) and by the clip margin, so that a channel whose trip is high still fires.
 
 ## 6 Input-referred noise
 
@@ -162,7 +162,7 @@ The following table compares the model with the transistors at each corner (mode
 | Code-1 threshold, model | 0.95 mV | 1.18 mV | 0.80 mV |
 | Scan DNL, model | 0.087 LSB | 0.090 LSB | 0.083 LSB |
 
-The threshold law is fitted on codes 31, 32, 64 and 192 and is linear in the current, so the model lies 1 to 5 mV below the transistors' code-255 trip (243.3, 244.0 and 239.9 mV) and about 0.8 mV below their code-1 trip. The three acquisition codes share one time constant in the circuit, so two of the model's three hand-overs change nothing.
+The threshold law is fitted on codes 31, 32, 64 and 192 and is linear in the current, so the model lies 3 to 6 mV below the transistors' code-255 trip (243.3, 244.0 and 239.9 mV) and 0.5 to 1.0 mV below their code-1 trip (1.7, 1.6 and 1.8 mV). The three acquisition codes share one time constant in the circuit, so two of the model's three hand-overs change nothing.
 
 The model runs what the transistors cannot run in CI: the threshold scan over all 256 codes, the walk from 10 to 100 fC, the settling from power-up over 1 ms, and a 20 fC pulse below a code-192 threshold straddling each hand-over. The following plots come from `make model-plots` at tt (tools/plot_model.py).
 
@@ -205,4 +205,4 @@ Two binding rows of the specification are not met, and both stand in signoff/pen
 | Threshold spread | 1.25, 1.17 and 1.45 mV sigma | 1.0 mV | The out_driver's gain and regenerating pairs have only A1 A2, about 2, in front of them, and give 0.62 to 1.11 mV alone (doc/spread.md). A larger pair loads the thr_stage output and adds delay. |
 | Delay at 20 fC | 4.16 to 4.33 ns | 3 ns | The regenerating stage and its inverters take about 1.8 ns at ss_cold, and the driver's gain stage output 0.7 ns (doc/spread.md, section 3). |
 
-Three attempts on the out_driver, each trading one row against the other, are recorded in doc/notes/out_driver-spread-delay.md, and the power limit took 0.1 ns more of delay (doc/notes/power-typical.md). The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md). The NMOS sinks of the DAC deliver about 16 % more than its PMOS sources, which leaves the thr_stage pair little drain margin at code 255 and ff_hot.
+Three attempts on the out_driver, each trading one row against the other, are recorded in doc/notes/out_driver-spread-delay.md, and the power limit took 0.1 ns more of delay (doc/notes/power-typical.md). The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md). The NMOS sinks of the DAC deliver about 16 % more than its PMOS sources, which leaves the thr_stage pair little drain margin at code 255 and ff_hot. About one channel transient in two hundred stops with a time step too small at node ibias, within nanoseconds of the decision regenerating, and gives no value. Two such runs of the last clean-clone CI left the clip_margin and errors_255 rows unmeasured there, so both stand in signoff/pending (doc/notes/channel-timestep-ibias.md).
