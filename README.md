@@ -27,7 +27,7 @@ The leaves are xschem schematics in `xschem/` (four of them written by the gener
 
 ## 2 Results
 
-The following table gives the main figures, with the drawn core extracted. They come from the runs named in the datasheet's section 5, which lists every figure with its source. Rows that are not met stand in `signoff/pending` with their reasons.
+The following table gives the main figures, with the drawn core extracted, from the clean-clone CI of commit 639f31a as the datasheet's section 5 gives them with their sources. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -36,17 +36,17 @@ The following table gives the main figures, with the drawn core extracted. They 
 | Threshold at code 64 | threshold | 59.4 mV | 60.4 mV | 58.0 mV | 45 to 75 mV |
 | Threshold spread, one sigma | threshold | 1.25 mV | 1.17 mV | 1.45 mV | at most 1.0 mV |
 | DAC largest DNL, 30 samples | dac | 0.20 LSB | 0.24 LSB | 0.16 LSB | at most 0.8 LSB |
-| Delay at 20 fC | delay | 4.16 ns | 4.33 ns | 4.29 ns | at most 3 ns |
-| Walk, 20 fC less 80 fC | delay | 0.53 ns | 0.43 ns | 0.64 ns | at most 1.2 ns |
+| Delay at 20 fC | delay | 4.16 ns | 4.33 ns | 4.30 ns | at most 3 ns |
+| Walk, 20 fC less 80 fC | delay | 0.53 ns | 0.42 ns | 0.65 ns | at most 1.2 ns |
 | Hysteresis at code 15 | hysteresis | 23.4 mV | 24.4 mV | 22.6 mV | 14 to 26 mV |
 | Hysteresis at code 0 | hysteresis_zero | 4.4 mV | 4.0 mV | 5.0 mV | reported |
 | Power, 80 fC at 400 kHz, hysteresis code 15 | power | 648 uW | | | at most 650 uW |
 | Servo phase margin, normal mode | servo_loop | 75.8 deg | 73.3 deg | 78.5 deg | at least 60 deg |
 | Servo phase margin, acquisition | servo_loop | 72.2 deg | 66.5 deg | 74.9 deg | at least 60 deg |
-| Clip margin at code 255, worst of 30 samples | clip_margin | 24.6 % | 25.9 % | 23.6 % | at least 20 % |
+| Clip margin at code 255, worst of 30 samples | clip_margin | 24.6 % | 25.9 % (29 samples) | 23.5 % | at least 20 % |
 | Input-referred noise to 100 MHz, estimate | noise | 147 uV | 144 uV | 151 uV | at most 500 uV |
-| 20 fC delay, model less transistors | model | 44 ps | 95 ps | 88 ps | at most 200 ps |
-| Baseline shift, 80 fC at 400 kHz (model) | model | 0.63 mV | 0.87 mV | 0.55 mV | under 1 mV, stretch |
+| 20 fC delay, model less transistors | model | 34 ps | 56 ps | 121 ps | at most 200 ps |
+| Baseline shift, 80 fC at 400 kHz (model) | model | 0.60 mV | 0.82 mV | 0.53 mV | under 1 mV, stretch |
 | disc_ctrl slack, slow and fast corners, 5 % derate | flow | setup 16.8 and 18.5 ns, hold 0.50 and 0.15 ns | | | at least 0 |
 
 ## 3 Use

@@ -95,18 +95,18 @@ The output is low while acq is not 00. Once acq has returned to 00, the blanking
 
 ## 5 Electrical characteristics
 
-The following table gives the figures at the three corners of the sign-off: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and ff_hot (ff, 1.32 V, 85 C, best case). The source column says whether a figure comes from the transistors with the drawn core extracted (preamp and thr_stage from their layout, capacitance only, the other blocks from their schematics) or from the model. Every transistor figure except the hysteresis at code 0, the hold release, the noise and the mode-change cases comes from one local `signoff run signoff/limen.toml` of commit 8ed40b5, and those four from `signoff sim signoff/limen.toml BENCH --corner CORNER --samples 0` (the hysteresis at code 0 and the hold release with the hold time-out of commit 18f26b7, which left the hysteresis at code 15 within 0.01 mV). A figure over 30 samples is the worst sample, except the spread, which is the sigma.
+The following table gives the figures at the three corners of the sign-off: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -20 C, resistors and capacitors at their worst case) and ff_hot (ff, 1.32 V, 85 C, best case). The source column says whether a figure comes from the transistors with the drawn core extracted (preamp and thr_stage from their layout, capacitance only, the other blocks from their schematics) or from the model. Every figure comes from `signoff run signoff/limen.toml` in the clean-clone CI of commit 639f31a (`bash .ci/run`), except the hysteresis at code 0, which no row uses, from `signoff sim signoff/limen.toml hysteresis_zero --corner CORNER --samples 0` on the same netlists. A figure over 30 samples is the worst sample, except the spread, which is the sigma.
 
 | Parameter | Bench | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | Threshold at code 64 | threshold | extracted | 59.4 mV | 60.4 mV | 58.0 mV | 45 to 75 mV |
 | Threshold spread at code 64, one sigma of 30 samples | threshold | extracted | 1.25 mV | 1.17 mV | 1.45 mV | at most 1.0 mV, not met |
 | Threshold at codes 1, 128 and 255 | threshold_range | extracted | 1.7, 116.3, 243.3 mV | 1.6, 118.1, 244.0 mV | 1.8, 113.3, 239.9 mV | 0 to 240 mV span |
-| Missed or extra edges with 80 fC hits at code 255 | threshold_range | extracted | 0 | 0 | 0 | 0 |
+| Missed or extra edges with 80 fC hits at code 255 | threshold_range | extracted | no value (section 11) | 0 | 0 | 0 |
 | DAC largest DNL, worst of 30 samples | dac | extracted | 0.20 LSB | 0.24 LSB | 0.16 LSB | at most 0.8 LSB |
 | DAC code steps that do not increase, 30 samples | dac | extracted | 0 | 0 | 0 | 0 |
-| Delay at 20 fC, threshold crossing to out | delay | extracted | 4.16 ns | 4.33 ns | 4.29 ns | at most 3 ns, not met |
-| Walk, delay at 20 fC less at 80 fC | delay | extracted | 0.53 ns | 0.43 ns | 0.64 ns | at most 1.2 ns |
+| Delay at 20 fC, threshold crossing to out | delay | extracted | 4.16 ns | 4.33 ns | 4.30 ns | at most 3 ns, not met |
+| Walk, delay at 20 fC less at 80 fC | delay | extracted | 0.53 ns | 0.42 ns | 0.65 ns | at most 1.2 ns |
 | Hysteresis at code 15 | hysteresis | extracted | 23.4 mV | 24.4 mV | 22.6 mV | 14 to 26 mV |
 | Hysteresis at code 0 | hysteresis_zero | extracted | 4.4 mV | 4.0 mV | 5.0 mV | reported |
 | Power, 80 fC at 400 kHz, hysteresis code 15 | power | extracted | 648 uW | | | at most 650 uW |
@@ -119,12 +119,12 @@ The following table gives the figures at the three corners of the sign-off: tt (
 | Servo time constant, acquisition | model (AC of the transistors) | extracted | 1.25 us | 1.25 us | 1.38 us | |
 | Release of a DC error 20 mV above the code-12 trip | hold_release | extracted | 9.2 us | 9.7 us | 9.2 us | at most 20 us |
 | Preamplifier gain A1 | preamp | extracted | 1.50 | 1.52 | 1.48 | 1.35 to 1.65 |
-| Clip margin at code 255, worst of 30 samples | clip_margin | extracted | 24.6 % | 25.9 % | 23.6 % | at least 20 % |
+| Clip margin at code 255, worst of 30 samples | clip_margin | extracted | 24.6 % | 25.9 % (29 samples) | 23.5 % | at least 20 % |
 | Input-referred noise, 1 Hz to 100 MHz | noise | extracted, estimate | 147 uV | 144 uV | 151 uV | at most 500 uV |
-| 20 fC delay, model less transistors | model | model | 44 ps | 95 ps | 88 ps | at most 200 ps |
-| Baseline shift, 80 fC hits at 400 kHz | model | model | 0.63 mV | 0.87 mV | 0.55 mV | under 1 mV, stretch |
+| 20 fC delay, model less transistors | model | model | 34 ps | 56 ps | 121 ps | at most 200 ps |
+| Baseline shift, 80 fC hits at 400 kHz | model | model | 0.60 mV | 0.82 mV | 0.53 mV | under 1 mV, stretch |
 | Baseline at 20 us after a 20 fC pulse straddling a hand-over, worst | model | model | 0.001 mV | 0.003 mV | 0.002 mV | at most 0.3 mV |
-| Walk, delay at 10 fC less at 100 fC | model | model | 1.49 ns | 1.47 ns | 1.89 ns | reported |
+| Walk, delay at 10 fC less at 100 fC | model | model | 1.47 ns | 1.34 ns | 2.10 ns | reported |
 | Settling from power-up within 0.3 mV | model | model | 3.1 us | 4.7 us | 3.7 us | reported |
 
 The threshold law over all codes, from the model's scan, gives 0.95, 59.9 and 238.6 mV at codes 1, 64 and 255 at tt with a largest DNL of 0.09 LSB. On the transistors, the code-255 threshold is held by errors_255 (80 fC hits at code 255 never missed) and by the clip margin, so that a channel whose trip is high still fires.
@@ -133,7 +133,7 @@ The threshold law over all codes, from the model's scan, gives 0.95, 59.9 and 23
 
 The input-referred noise is estimated from `.noise` about the operating point at threshold code 64, hysteresis code 0 and normal servo speed (benches/noise.sp). ngspice has no periodic noise analysis, and the clocked logic and the regenerating stage are not represented by the linearised circuit, so the figure is an estimate. The output noise at o2p - o2n, integrated from 1 Hz to 100 MHz, is referred to the input by the gain at 1 MHz, because the servo removes the signal gain at low frequency while its own noise still reaches o2. The port's 1 kOhm resistors are noiseless in the bench, so the figure is the channel's own.
 
-The following table gives the estimate at each corner, from `signoff sim signoff/limen.toml noise --corner CORNER --samples 0`.
+The following table gives the estimate at each corner, from the noise bench of the same CI run.
 
 | Corner | Gain to o2 at 1 MHz | Output noise at o2 | Input-referred noise |
 |---|---|---|---|
@@ -151,16 +151,16 @@ With the hysteresis code at 0 the cross-coupled pair of thr_stage carries no cur
 
 model/limen_model.sv is a real-number SystemVerilog model of the channel, run under Icarus. It carries the threshold law with a fitted scale, offset and segment gain, the hysteresis, the residual offset, the preamplifier's gain and clip, the delay law t = t0 + k / sqrt(slope) in the input slope at the crossing, the hold, the servo's time constants with the ramped change of speed, and the blanking. The model bench (`python3 -m measure.model`) simulates the characterisation decks in benches/model/ through the same cells and corner that signoff gives it, fits the parameters, runs the model and compares it with the transistors. The delay law is fitted on 30, 50 and 80 fC, and its 20 fC delay is compared with the transistors' own 20 fC run.
 
-The following table compares the model with the transistors at each corner (model bench of the same signoff run).
+The following table compares the model with the transistors at each corner (model bench of the same CI run).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 20 fC delay, model | 4.20 ns | 4.42 ns | 4.38 ns |
+| 20 fC delay, model | 4.20 ns | 4.39 ns | 4.42 ns |
 | 20 fC delay, transistors | 4.16 ns | 4.33 ns | 4.29 ns |
 | Code-64 threshold, model | 59.9 mV | 60.7 mV | 58.6 mV |
 | Code-255 threshold, model | 238.6 mV | 241.3 mV | 234.0 mV |
 | Code-1 threshold, model | 0.95 mV | 1.18 mV | 0.80 mV |
-| Scan DNL, model | 0.087 LSB | 0.090 LSB | 0.083 LSB |
+| Scan DNL, model | 0.087 LSB | 0.090 LSB | 0.084 LSB |
 
 The threshold law is fitted on codes 31, 32, 64 and 192 and is linear in the current, so the model lies 3 to 6 mV below the transistors' code-255 trip (243.3, 244.0 and 239.9 mV) and 0.5 to 1.0 mV below their code-1 trip (1.7, 1.6 and 1.8 mV). The three acquisition codes share one time constant in the circuit, so two of the model's three hand-overs change nothing.
 
@@ -205,4 +205,4 @@ Two binding rows of the specification are not met, and both stand in signoff/pen
 | Threshold spread | 1.25, 1.17 and 1.45 mV sigma | 1.0 mV | The out_driver's gain and regenerating pairs have only A1 A2, about 2, in front of them, and give 0.62 to 1.11 mV alone (doc/spread.md). A larger pair loads the thr_stage output and adds delay. |
 | Delay at 20 fC | 4.16 to 4.33 ns | 3 ns | The regenerating stage and its inverters take about 1.8 ns at ss_cold, and the driver's gain stage output 0.7 ns (doc/spread.md, section 3). |
 
-Three attempts on the out_driver, each trading one row against the other, are recorded in doc/notes/out_driver-spread-delay.md, and the power limit took 0.1 ns more of delay (doc/notes/power-typical.md). The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md). The NMOS sinks of the DAC deliver about 16 % more than its PMOS sources, which leaves the thr_stage pair little drain margin at code 255 and ff_hot. About one channel transient in two hundred stops with a time step too small at node ibias, within nanoseconds of the decision regenerating, and gives no value. Two such runs of the last clean-clone CI left the clip_margin and errors_255 rows unmeasured there, so both stand in signoff/pending (doc/notes/channel-timestep-ibias.md).
+Three attempts on the out_driver, each trading one row against the other, are recorded in doc/notes/out_driver-spread-delay.md, and the power limit took 0.1 ns more of delay (doc/notes/power-typical.md). The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md). The NMOS sinks of the DAC deliver about 16 % more than its PMOS sources, which leaves the thr_stage pair little drain margin at code 255 and ff_hot. About one channel transient in a hundred stops with a time step too small at node ibias, within nanoseconds of the decision regenerating, and gives no value. Two such runs of the last clean-clone CI left the clip_margin and errors_255 rows unmeasured there, so both stand in signoff/pending (doc/notes/channel-timestep-ibias.md).

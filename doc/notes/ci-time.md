@@ -9,3 +9,7 @@ Once thr_stage was simulated from its extraction, the dac sweep, which drives th
 ## DAC sweep without gmin fall-backs
 
 With 50 points per code the sweep on the extracted thr_stage fell back to gmin stepping 39 times at tt alone, and up to 89 times in some mismatch samples, which took 10 to over 30 minutes a run. With 100 points per code (12 mV of line a step) and the KLU solver, the nominal run at tt falls back once, for its first point, and takes 2 min 5 s (`signoff sim signoff/limen.toml dac --corner tt --samples 0`), against 1 min 56 s before. The first seven mismatch samples at tt (`--samples 7 -j 2`), among them the sample that had timed out, each fell back once and finished in about 2 minutes, with |DNL| at most 0.197 LSB and no reversal. A sweep that ramps the lines fast outside the switches' transition region fell back 120 times and was dropped. A transient sweep of the codes with an integrating trip loop needed reltol 1e-5 to agree with the operating points within 40 uV, took 2 min 52 s, and stopped with a time step too small at node ibias when its maximum step was raised. It was dropped too.
+
+## Model, logic, flow and mode-change cases
+
+The clean-clone CI of commit 639f31a (`bash .ci/run`, empty HOME, the shared folder read-only beside the clone) took 35 min 23 s of wall time and 245 CPU-minutes on this 8-core machine, and ended SIGNOFF OPEN on limen.toml with SIGNOFF PASS on preamp.toml and thr_stage.toml, exit 0. The signoff run of limen.toml took 31 min of it (spec 1,860 s, faults 238 s). It holds the model bench at three corners (about 3 CPU-minutes each), the two mode-change case benches at three corners (5 to 7 CPU-minutes each), the logic and flow benches (about 2 minutes together) and the servo capacitor fault, which reruns the model bench at every corner. The dac sweeps, now free of gmin fall-backs, are no longer the run that sets the wall time. The run is still 5 minutes over the 30 minutes aimed at.
