@@ -174,7 +174,7 @@ The model runs what the transistors cannot run in CI: the threshold scan over al
 
 ## 9 Logic
 
-disc_ctrl synthesises to 185 cells (2,731 um^2) and goes through the kit's stock OpenROAD flow (flow/run.sh) with a 25 ns clock, a 5 % derate and the slow and fast Liberty corners of the kit. After buffering, the clock tree and fill it covers 3,466 um^2 at 53 % utilisation. The following table gives the flow's figures, read with one corner loaded at a time.
+disc_ctrl synthesises to 185 cells (2,731 um^2) and goes through the kit's stock OpenROAD flow (flow/run.sh) with a 25 ns clock, a 5 % derate and the slow and fast Liberty corners of the kit. The final report of the flow gives a design area of 3,466 um^2 at 53 % utilisation. The following table gives the flow's figures, read with one corner loaded at a time.
 
 | Figure | Value |
 |---|---|
