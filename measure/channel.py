@@ -63,7 +63,7 @@ def operating_point(folder):
     with open(deck, "w") as handle:
         handle.write(op_deck(open(os.path.join(folder, "run.sp")).read()))
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
+                            text=True)
     log = result.stdout + result.stderr
     open(os.path.join(folder, "op.log"), "w").write(log)
     if result.returncode != 0 or re.search(r"^error", log, re.IGNORECASE | re.MULTILINE):
