@@ -181,3 +181,28 @@ The second review, and three further readings of the revised plan, found the fol
      - medium
      - The dac bench finds each trip by holding the stage output differential at zero.
      - dac bench.
+
+4 Cases found in verification
+=============================
+
+The following cases were found by the benches and the model after the reviews, not by a reviewer. The hold time-out changes the architecture and has not had a review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With the decision high and the hold asserted, the frozen servo keeps any error above the falling trip, so a DC error above a low threshold freezes the channel (found by the model bench, seen on transistors after an operating point at code 15).
+     - high
+     - Hold time-out in out_driver: a decision high for more than about 5 us stops refreshing the hold, and the servo resumes about 1.1 us later.
+     - hold_release bench and row (out falls 9.2 to 9.7 us after a 20 mV step above the code-12 trip; without the time-out it never fell).
+   * - V2
+     - About one channel transient in a hundred stops with a time step too small at node ibias as the decision regenerates, and gives no value.
+     - medium
+     - None yet (doc/notes/channel-timestep-ibias.md).
+     - clip_margin and errors_255 stand in signoff/pending with the runs that stopped.
