@@ -8,7 +8,7 @@ CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := preamp thr_stage
 
-.PHONY: all netlists logic layout schematics sim flow model-plots test check crossings spread clean
+.PHONY: all netlists logic layout sim flow model-plots test check crossings spread clean
 
 all: netlists logic layout
 
@@ -38,12 +38,6 @@ build/logic/disc_ctrl.vvp: rtl/disc_ctrl.sv
 	iverilog -g2012 -s disc_ctrl -o $@ $< $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v 2>&1 \
 	    | { grep -v 'sorry: ifnone' || true; }
 	@test -s $@
-
-# generated leaves, written to build/ so that signoff compares them with xschem/
-schematics:
-	@mkdir -p build/schematics
-	python3 tools/servo_ota_sch.py build/schematics/servo_ota.sch
-	python3 tools/thr_sch.py build/schematics
 
 sim: netlists logic
 	signoff sim signoff/limen.toml channel --corner tt --samples 0
@@ -85,7 +79,7 @@ spread: netlists
 test:
 	python3 -m pytest -q tests
 
-check: netlists logic layout schematics test
+check: netlists logic layout test
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \

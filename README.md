@@ -23,7 +23,7 @@ limen is the leading-edge timing discriminator of one channel of a drift-tube mu
 
 ## 1 Design
 
-The leaves are xschem schematics in `xschem/` (four of them written by the generators in `tools/`, as their banners say), the analog top `limen_channel` is SPICE in `spice/`, and the logic `disc_ctrl` is SystemVerilog in `rtl/`. The core, preamp and thr_stage, is drawn by the Magic scripts in `layout/` and simulated from its extraction. Benches are plain ngspice decks in `benches/`, the real-number model of the channel is in `model/` with its characterisation decks in `benches/model/`, the logic's testbenches are in `tb/`, and `flow/` runs disc_ctrl through the kit's stock OpenROAD flow. `measure/` holds the Python of the command benches and post scripts. The studies kept out of CI are in `studies/`: `make spread` (the spread block by block, doc/spread.md), `make crossings` (doc/crossings.md) and the node delay split. The datasheet is doc/datasheet.md.
+The leaves are xschem schematics in `xschem/`, edited by hand, the analog top `limen_channel` is SPICE in `spice/`, and the logic `disc_ctrl` is SystemVerilog in `rtl/`. The core, preamp and thr_stage, is drawn by the Magic scripts in `layout/` and simulated from its extraction. Benches are plain ngspice decks in `benches/`, the real-number model of the channel is in `model/` with its characterisation decks in `benches/model/`, the logic's testbenches are in `tb/`, and `flow/` runs disc_ctrl through the kit's stock OpenROAD flow. `measure/` holds the Python of the command benches and post scripts. The studies kept out of CI are in `studies/`: `make spread` (the spread block by block, doc/spread.md), `make crossings` (doc/crossings.md) and the node delay split. The datasheet is doc/datasheet.md.
 
 ## 2 Results
 
