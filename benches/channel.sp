@@ -6,9 +6,10 @@
 .include $ROOT/spice/limen_channel.sp
 .include $ROOT/benches/shaper.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/bias.inc
 
 vdd    vdd    0      dc {vdd} pwl(0 0 1u {vdd})
-iib    vdd    ibias  10u
+xib    vdd    ibias  bias_source rout=50meg cout=1p
 rspare vdd    ispare 20k
 
 * reset released after the supply's 90 % point, codes loaded once

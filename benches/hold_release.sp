@@ -5,9 +5,10 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/spice/limen_channel.sp
 .include $ROOT/benches/shaper.inc
+.include $ROOT/benches/bias.inc
 
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  10u
+xib    vdd    ibias  bias_source rout=50meg cout=1p
 rspare vdd    ispare 20k
 
 * Code 64 for the operating point, which does not converge at low codes at

@@ -6,9 +6,10 @@
 .include $ROOT/spice/limen_channel.sp
 .include $ROOT/benches/shaper.inc
 .include $ROOT/benches/codes.inc
+.include $ROOT/benches/bias.inc
 
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  10u
+xib    vdd    ibias  bias_source rout=50meg cout=1p
 rspare vdd    ispare 20k
 
 xcodes vdd t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0

@@ -3,8 +3,10 @@
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
+.include $ROOT/benches/bias.inc
+
 vdd    vdd    0      dc {vdd} pwl(0 {vdd} 1 {vdd})
-iib    vdd    ibias  10u
+xib    vdd    ibias  bias_source rout=50meg cout=1p
 xbias  vdd 0 ibias nbias pbias idac vref ispare bias_gen
 rspare vdd    ispare 20k
 ridac  vdd    idac   20k

@@ -5,12 +5,13 @@
 * ----------------------------------------------------------------------------
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/benches/bias.inc
 
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  10u
+xib    vdd    ibias  bias_source rout=50meg cout=1p
 xbias  vdd 0 ibias nbias pbias idac vref ispare bias_gen
 rspare vdd    ispare 20k
 ridac  vdd    idac   20k
