@@ -52,7 +52,7 @@ model-plots: netlists logic layout
 	python3 tools/plot_model.py build/model_plots/spec/model/tt doc
 
 # range crossings, outside CI: ss hot, ff at 1.08 V, passives at the opposite corner
-CROSS_BENCHES := preamp servo_loop threshold delay hysteresis
+CROSS_BENCHES := preamp servo_loop threshold delay hysteresis pulse_window
 crossings: netlists logic layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do \
