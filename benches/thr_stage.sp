@@ -1,6 +1,8 @@
-* thr_stage.sp - stage gain, trip, hysteresis and headroom
+* thr_stage.sp - stage gain, trip, hysteresis, headroom and DAC halves
+.include $ROOT/benches/bias.inc
+
 vdd     vdd    0      {vdd}
-iib     vdd    ibias  10u
+xib     vdd    ibias  bias_source rout=50meg cout=1p
 xbias   vdd    0      ibias nbias pbias idac vref ispare bias_gen
 rspare  vdd    ispare 20k
 
@@ -46,7 +48,7 @@ rdec    decs   dec    1k
 rdecb   decbs  decb   1k
 
 * ----------------------------------------------------------------------------
-* Threshold code lines
+* Threshold code lines, code 64
 * ----------------------------------------------------------------------------
 vt14    t14s   0      0
 vt13    t13s   0      0
@@ -101,9 +103,11 @@ if $same ne 0
   let trip = v(o1p) - v(o1n)
   let cm = (v(o2p) + v(o2n))/2
   let tail = @n.xstage.xmtail.nsg13_lv_nmos[ids]*1e6
+  let source = @n.xstage.xmsp.nsg13_lv_pmos[ids]*1e6
   set tripv = "$&trip"
   set cmv = "$&cm"
   set tailv = "$&tail"
+  set sourcev = "$&source"
   set supplyv = "$&v(vdd)"
   set opplot = $curplot
   setplot $results
@@ -146,9 +150,52 @@ else
   let failed = failed + 1
   set outlowv = 0
 end
-alter vloop dc = 1
+
+* PMOS sources at the baseline, codes 64 and 192
+* The input sits at zero, so the pair carries the whole DAC imbalance.
 alter vforcep dc = 0
 alter vforcen dc = 0
+op
+strcmp same $curplot $results
+if $same ne 0
+  let vdsp = abs(@n.xstage.xmsp.nsg13_lv_pmos[vds])
+  let vdsn = abs(@n.xstage.xmsn.nsg13_lv_pmos[vds])
+  let satp = vdsp - abs(@n.xstage.xmsp.nsg13_lv_pmos[vdss])
+  let satn = vdsn - abs(@n.xstage.xmsn.nsg13_lv_pmos[vdss])
+  let vds64 = min(vdsp, vdsn)*1000
+  let sat64 = min(satp, satn)*1000
+  set vds64v = "$&vds64"
+  set sat64v = "$&sat64"
+  set opplot = $curplot
+  setplot $results
+  destroy $opplot
+else
+  let failed = failed + 1
+end
+foreach line vt11 vt10 vt9 vt8 vt7 vt6 vt5 vt4
+  alter $line dc = $supplyv
+end
+op
+strcmp same $curplot $results
+if $same ne 0
+  let vdsp = abs(@n.xstage.xmsp.nsg13_lv_pmos[vds])
+  let vdsn = abs(@n.xstage.xmsn.nsg13_lv_pmos[vds])
+  let satp = vdsp - abs(@n.xstage.xmsp.nsg13_lv_pmos[vdss])
+  let satn = vdsn - abs(@n.xstage.xmsn.nsg13_lv_pmos[vdss])
+  let vds192 = min(vdsp, vdsn)*1000
+  let sat192 = min(satp, satn)*1000
+  set vds192v = "$&vds192"
+  set sat192v = "$&sat192"
+  set opplot = $curplot
+  setplot $results
+  destroy $opplot
+else
+  let failed = failed + 1
+end
+foreach line vt11 vt10 vt9 vt8 vt7 vt6 vt5 vt4
+  alter $line dc = 0
+end
+alter vloop dc = 1
 
 * hysteresis code 15, rising then falling trip
 foreach line vh3 vh2 vh1 vh0
@@ -183,14 +230,30 @@ else
   let failed = failed + 1
   set fallv = 0
 end
-
-* code 255 headroom, hysteresis code 0
-foreach line vh3 vh2 vh1 vh0 vdec
-  alter $line dc = 0
-end
+alter vdec dc = 0
 alter vdecb dc = $supplyv
+
+* code 255 headroom, hysteresis codes 15 and 0
 foreach line vt14 vt13 vt12 vt11 vt10 vt9 vt8 vt7 vt6 vt5 vt4 vb3 vb2 vb1 vb0
   alter $line dc = $supplyv
+end
+op
+strcmp same $curplot $results
+if $same ne 0
+  let mpair = @n.xstage.xminp.nsg13_lv_nmos[vds] - @n.xstage.xminp.nsg13_lv_nmos[vdss]
+  let mpair = min(mpair, @n.xstage.xminn.nsg13_lv_nmos[vds] - @n.xstage.xminn.nsg13_lv_nmos[vdss])
+  let mpair = mpair*1000
+  let drop = (v(vdd) - (v(o2p) + v(o2n))/2)*1000
+  set mpair15v = "$&mpair"
+  set drop15v = "$&drop"
+  set opplot = $curplot
+  setplot $results
+  destroy $opplot
+else
+  let failed = failed + 1
+end
+foreach line vh3 vh2 vh1 vh0
+  alter $line dc = 0
 end
 op
 strcmp same $curplot $results
@@ -203,13 +266,62 @@ if $same ne 0
   let msink = @n.xdac.xmnt14.nsg13_lv_nmos[vds] - @n.xdac.xmnt14.nsg13_lv_nmos[vdss]
   let msink = min(msink, @n.xdac.xmnb3.nsg13_lv_nmos[vds] - @n.xdac.xmnb3.nsg13_lv_nmos[vdss])
   let msink = min(msink, @n.xdac.xmnb0.nsg13_lv_nmos[vds] - @n.xdac.xmnb0.nsg13_lv_nmos[vdss])
-  let margin = min(mpair, min(msrc, msink))*1000
+  let mpair = mpair*1000
+  let margin = min(mpair, min(msrc, msink)*1000)
+  let drop = (v(vdd) - (v(o2p) + v(o2n))/2)*1000
   let trip255 = (v(o1p) - v(o1n))*1000
-  set mpairv = "$&mpair"
+  let sinkmsb = @n.xdac.xmnt14.nsg13_lv_nmos[ids]/abs(@n.xdac.xmpt14.nsg13_lv_pmos[ids])
+  let sinklsb = @n.xdac.xmnb0.nsg13_lv_nmos[ids]/abs(@n.xdac.xmpb0.nsg13_lv_pmos[ids])
+  let fullsink = 0
+  let fullsource = 0
+  let fullsink = fullsink + @n.xdac.xmnt14.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt13.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt12.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt11.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt10.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt9.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt8.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt7.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt6.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt5.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt4.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt3.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt2.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt1.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnt0.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnb3.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnb2.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnb1.nsg13_lv_nmos[ids]
+  let fullsink = fullsink + @n.xdac.xmnb0.nsg13_lv_nmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt14.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt13.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt12.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt11.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt10.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt9.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt8.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt7.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt6.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt5.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt4.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt3.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt2.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt1.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpt0.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpb3.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpb2.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpb1.nsg13_lv_pmos[ids]
+  let fullsource = fullsource - @n.xdac.xmpb0.nsg13_lv_pmos[ids]
+  let sinkfull = fullsink/fullsource
+  set mpair0v = "$&mpair"
+  set drop0v = "$&drop"
   set msrcv = "$&msrc"
   set msinkv = "$&msink"
   set marginv = "$&margin"
   set trip255v = "$&trip255"
+  set sinkmsbv = "$&sinkmsb"
+  set sinklsbv = "$&sinklsb"
+  set sinkfullv = "$&sinkfull"
   set opplot = $curplot
   setplot $results
   destroy $opplot
@@ -225,14 +337,25 @@ if failed = 0
   echo "a2 = $&a2"
   echo "trip_mv = $&tripmv"
   echo "cm_v = $cmv"
-  echo "hys_top_mv = $&hys"
-  echo "vds_margin_mv = $marginv"
   echo "tail_ua = $tailv"
+  echo "source_ua = $sourcev"
+  echo "source_vds_64_mv = $vds64v"
+  echo "source_sat_64_mv = $sat64v"
+  echo "source_vds_192_mv = $vds192v"
+  echo "source_sat_192_mv = $sat192v"
+  echo "hys_top_mv = $&hys"
   echo "cross_ua = $crossv"
   echo "trip_255_mv = $trip255v"
-  echo "margin_pair_v = $mpairv"
+  echo "drop_255_mv = $drop0v"
+  echo "drop_255_hys15_mv = $drop15v"
+  echo "pair_margin_255_mv = $mpair0v"
+  echo "pair_margin_255_hys15_mv = $mpair15v"
+  echo "vds_margin_mv = $marginv"
   echo "margin_source_v = $msrcv"
   echo "margin_sink_v = $msinkv"
+  echo "sink_ratio_msb = $sinkmsbv"
+  echo "sink_ratio_lsb = $sinklsbv"
+  echo "sink_ratio_full = $sinkfullv"
 else
   echo "thr_stage: $&failed operating points failed, no figures"
 end

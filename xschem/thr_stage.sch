@@ -20,13 +20,32 @@ C {lab_pin.sym} -80 -850 0 1 {name=l5 lab=o2p}
 C {lab_pin.sym} -80 -790 0 1 {name=l6 lab=isn}
 C {lab_pin.sym} -120 -820 0 0 {name=l7 lab=o1n}
 C {lab_pin.sym} -80 -820 0 1 {name=l8 lab=vss}
-T {loads: 5.3 k, 0.16 V drop at 30 uA, leaves VDS for the high side at code 255 and ff_hot} 100 -940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 -820 0 0 {name=RLP w=2u l=40.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {loads: 7.6 k, 1.44 times the first cut, 0.16 V drop at ff_hot and code 255 with the cross-coupled current} 100 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 150 -820 0 0 {name=RLP w=2u l=58.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 -850 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 150 -790 0 0 {name=l10 lab=o2p}
-C {sg13g2_pr/rppd.sym} 300 -820 0 0 {name=RLN w=2u l=40.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -820 0 0 {name=RLN w=2u l=58.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -850 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 300 -790 0 0 {name=l12 lab=o2n}
+T {PMOS sources: 9 uA from pbias, under a third of a side, 59 um^2 each for matching} 500 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -820 0 0 {name=MSP l=3.7u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44p ad=5.44p ps=34.72u pd=34.72u}
+C {lab_pin.sym} 570 -850 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 570 -790 0 1 {name=l222 lab=o2p}
+C {lab_pin.sym} 530 -820 0 0 {name=l223 lab=pbias}
+C {lab_pin.sym} 570 -820 0 1 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -820 0 0 {name=MSN l=3.7u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44p ad=5.44p ps=34.72u pd=34.72u}
+C {lab_pin.sym} 720 -850 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 720 -790 0 1 {name=l226 lab=o2n}
+C {lab_pin.sym} 680 -820 0 0 {name=l227 lab=pbias}
+C {lab_pin.sym} 720 -820 0 1 {name=l228 lab=vdd}
+T {zero: 0.65 pF across the degeneration, lead for the ramp, no DC trip change; 0.5 pF misses the 1.04 pulse at ff_hot, 0.8 pF fires the 0.96 pulse at ss_cold} 500 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 550 -600 0 0 {name=CDEG model=cap_cmim w=20.8u l=20.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 550 -630 0 0 {name=l229 lab=isp}
+C {lab_pin.sym} 550 -570 0 0 {name=l230 lab=isn}
 T {degeneration: R_T = 2 k a half, sets the trip at 2 n I R_T} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 -600 0 0 {name=RTP w=2u l=15.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -630 0 0 {name=l13 lab=isp}
@@ -42,7 +61,7 @@ C {lab_pin.sym} 170 -630 0 1 {name=l17 lab=itail}
 C {lab_pin.sym} 170 -570 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 130 -600 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 170 -600 0 1 {name=l20 lab=vss}
-T {cross-coupled pair: W = 4 um, 2.5 uA a side at code 15 gives gm R near 0.4, below latching} -400 -480 0 0 0.2 0.2 {}
+T {cross-coupled pair: W = 4 um, 2 uA a side at code 15 gives gm R near 0.5 with the longer loads, below latching} -400 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -380 0 0 {name=MXP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -57,7 +76,7 @@ C {lab_pin.sym} -80 -410 0 1 {name=l25 lab=o2n}
 C {lab_pin.sym} -80 -350 0 1 {name=l26 lab=xs}
 C {lab_pin.sym} -120 -380 0 0 {name=l27 lab=o2p}
 C {lab_pin.sym} -80 -380 0 1 {name=l28 lab=vss}
-T {cross-coupled tail: 1/3 uA per hysteresis code from L = 13 um, nothing at code 0} 100 -480 0 0 0.2 0.2 {}
+T {cross-coupled tail: 1/4 uA per hysteresis code from L = 16 um, nothing at code 0} 100 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 -380 0 0 {name=MXE0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -65,7 +84,7 @@ C {lab_pin.sym} 170 -410 0 1 {name=l29 lab=xs}
 C {lab_pin.sym} 170 -350 0 1 {name=l30 lab=xt0}
 C {lab_pin.sym} 130 -380 0 0 {name=l31 lab=hys0}
 C {lab_pin.sym} 170 -380 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -290 0 0 {name=MXT0 l=13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -290 0 0 {name=MXT0 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 170 -320 0 1 {name=l33 lab=xt0}
@@ -79,7 +98,7 @@ C {lab_pin.sym} 370 -410 0 1 {name=l37 lab=xs}
 C {lab_pin.sym} 370 -350 0 1 {name=l38 lab=xt1}
 C {lab_pin.sym} 330 -380 0 0 {name=l39 lab=hys1}
 C {lab_pin.sym} 370 -380 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 -290 0 0 {name=MXT1 l=13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 -290 0 0 {name=MXT1 l=16u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=3.36u pd=3.36u}
 C {lab_pin.sym} 370 -320 0 1 {name=l41 lab=xt1}
@@ -93,7 +112,7 @@ C {lab_pin.sym} 570 -410 0 1 {name=l45 lab=xs}
 C {lab_pin.sym} 570 -350 0 1 {name=l46 lab=xt2}
 C {lab_pin.sym} 530 -380 0 0 {name=l47 lab=hys2}
 C {lab_pin.sym} 570 -380 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 -290 0 0 {name=MXT2 l=13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -290 0 0 {name=MXT2 l=16u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=6.72u pd=6.72u}
 C {lab_pin.sym} 570 -320 0 1 {name=l49 lab=xt2}
@@ -107,16 +126,16 @@ C {lab_pin.sym} 770 -410 0 1 {name=l53 lab=xs}
 C {lab_pin.sym} 770 -350 0 1 {name=l54 lab=xt3}
 C {lab_pin.sym} 730 -380 0 0 {name=l55 lab=hys3}
 C {lab_pin.sym} 770 -380 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -290 0 0 {name=MXT3 l=13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -290 0 0 {name=MXT3 l=16u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=13.44u pd=13.44u}
 C {lab_pin.sym} 770 -320 0 1 {name=l57 lab=xt3}
 C {lab_pin.sym} 770 -260 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 730 -290 0 0 {name=l59 lab=nbias}
 C {lab_pin.sym} 770 -290 0 1 {name=l60 lab=vss}
-T {hysteresis sources: long L sets the small ratio to pbias, 29 mV at the stage input at code 15} -400 -180 0 0 0.2 0.2 {}
+T {hysteresis sources: L = 7.5 um sets the small ratio to pbias, 27 mV at the stage input at code 15, about 21 mV at the pins} -400 -180 0 0 0.2 0.2 {}
 T {steered into isn while dec is high, into itail otherwise, off while the bit is low} -400 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -60 0 0 {name=MHP0 l=7u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -60 0 0 {name=MHP0 l=7.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -280 -90 0 1 {name=l61 lab=vdd}
@@ -144,7 +163,7 @@ C {lab_pin.sym} -160 90 0 1 {name=l73 lab=hpb0}
 C {lab_pin.sym} -160 150 0 1 {name=l74 lab=itail}
 C {lab_pin.sym} -200 120 0 0 {name=l75 lab=dec}
 C {lab_pin.sym} -160 120 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -50 -60 0 0 {name=MHP1 l=7u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -50 -60 0 0 {name=MHP1 l=7.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=5.36u pd=5.36u}
 C {lab_pin.sym} -30 -90 0 1 {name=l77 lab=vdd}
@@ -172,7 +191,7 @@ C {lab_pin.sym} 90 90 0 1 {name=l89 lab=hpb1}
 C {lab_pin.sym} 90 150 0 1 {name=l90 lab=itail}
 C {lab_pin.sym} 50 120 0 0 {name=l91 lab=dec}
 C {lab_pin.sym} 90 120 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MHP2 l=7u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MHP2 l=7.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=10.72u pd=10.72u}
 C {lab_pin.sym} 220 -90 0 1 {name=l93 lab=vdd}
@@ -200,7 +219,7 @@ C {lab_pin.sym} 340 90 0 1 {name=l105 lab=hpb2}
 C {lab_pin.sym} 340 150 0 1 {name=l106 lab=itail}
 C {lab_pin.sym} 300 120 0 0 {name=l107 lab=dec}
 C {lab_pin.sym} 340 120 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -60 0 0 {name=MHP3 l=7u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -60 0 0 {name=MHP3 l=7.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=21.44u pd=21.44u}
 C {lab_pin.sym} 470 -90 0 1 {name=l109 lab=vdd}
@@ -250,7 +269,7 @@ C {lab_pin.sym} -280 380 0 1 {name=l133 lab=hnb0}
 C {lab_pin.sym} -280 440 0 1 {name=l134 lab=hna0}
 C {lab_pin.sym} -320 410 0 0 {name=l135 lab=hys0}
 C {lab_pin.sym} -280 410 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 500 0 0 {name=MHN0 l=9.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 500 0 0 {name=MHN0 l=10.1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -280 470 0 1 {name=l137 lab=hna0}
@@ -278,7 +297,7 @@ C {lab_pin.sym} -30 380 0 1 {name=l149 lab=hnb1}
 C {lab_pin.sym} -30 440 0 1 {name=l150 lab=hna1}
 C {lab_pin.sym} -70 410 0 0 {name=l151 lab=hys1}
 C {lab_pin.sym} -30 410 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -50 500 0 0 {name=MHN1 l=9.5u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -50 500 0 0 {name=MHN1 l=10.1u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=3.36u pd=3.36u}
 C {lab_pin.sym} -30 470 0 1 {name=l153 lab=hna1}
@@ -306,7 +325,7 @@ C {lab_pin.sym} 220 380 0 1 {name=l165 lab=hnb2}
 C {lab_pin.sym} 220 440 0 1 {name=l166 lab=hna2}
 C {lab_pin.sym} 180 410 0 0 {name=l167 lab=hys2}
 C {lab_pin.sym} 220 410 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MHN2 l=9.5u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MHN2 l=10.1u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=6.72u pd=6.72u}
 C {lab_pin.sym} 220 470 0 1 {name=l169 lab=hna2}
@@ -334,7 +353,7 @@ C {lab_pin.sym} 470 380 0 1 {name=l181 lab=hnb3}
 C {lab_pin.sym} 470 440 0 1 {name=l182 lab=hna3}
 C {lab_pin.sym} 430 410 0 0 {name=l183 lab=hys3}
 C {lab_pin.sym} 470 410 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 500 0 0 {name=MHN3 l=9.5u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 500 0 0 {name=MHN3 l=10.1u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=13.44u pd=13.44u}
 C {lab_pin.sym} 470 470 0 1 {name=l185 lab=hna3}

@@ -15,3 +15,7 @@ The NMOS switches were driven to an internal level (vcas) set by a switch-sized 
 ## Why it is not used
 
 The vcas inverters switch inside the dac bench's ramped code steps, so 80 sweep points fell back to gmin stepping and the bench took 5 min 14 s at tt against 91 s. The bench runs 30 mismatch samples at three corners in CI, which that cannot fit. The change comes back together with a bench that converges through it (a .nodeset, a gentler ramp or a small capacitance on the vcas inverter outputs are the candidates).
+
+## Outcome
+
+The cascodes returned with a static gate bias, which the sweep converges through (note "thr_dac sink cascodes with a static bias").

@@ -11,3 +11,7 @@ Two effects add up. The DAC's NMOS halves sink about 16 % more than its PMOS hal
 ## Fix
 
 Not yet made. Matching the NMOS copy of the DAC reference to the PMOS one would return about 18 mV at ff_hot at no cost in gain, and needs the reference rescaled to keep 90 mV at code 64. The remaining 30 mV cannot be taken from the load drop without A2 falling to about 1.0 at ff_hot.
+
+## Outcome
+
+With the DAC halves matched by static sink cascodes and the PMOS load sources carrying part of each side's current, the pair keeps 51 mV of margin at code 255 at ff_hot (40 mV at hysteresis code 15), and the loads drop 142 mV (154 mV at hysteresis code 15). The figures come from benches/thr_stage.sp on the schematic.
