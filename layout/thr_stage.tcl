@@ -9,7 +9,7 @@ set w_pair      84.0
 set l_pair      1.0
 set ng_pair     8
 set w_load      2.0
-set l_load      40.75
+set l_load      58.5
 set w_deg       2.0
 set l_deg       15.2
 set w_tail      9.5
@@ -18,15 +18,19 @@ set ng_tail     2
 set w_cross     4.0
 set l_cross     1.0
 set w_cross_src 0.5
-set l_cross_src 13.0
+set l_cross_src 16.0
 set w_hys_p     1.0
-set l_hys_p     7.0
+set l_hys_p     7.5
 set w_hys_n     0.5
-set l_hys_n     9.5
+set l_hys_n     10.1
 set w_switch_n  0.5
 set w_switch_p  1.0
 set w_inv_n     0.5
 set w_inv_p     1.0
+set w_source    16.0
+set l_source    3.7
+set ng_source   4
+set w_cap       20.8
 set l_min       0.13
 
 # ----------------------------------------------------------------------------
@@ -44,6 +48,7 @@ set ring_gap    1.0
 set ring_n      0.5
 set ring_p      1.0
 set well_gap    2.5
+set column_room 16.0
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 load thr_stage -silent
@@ -252,12 +257,19 @@ end_row steering pmos
 columns 0 p $w_hys_p $l_hys_p pbias [unit_nets hpa] $vdd_units
 end_row hys_sources pmos
 
+# load sources, ABBA in two-finger units with a dummy at each end
+set w_source_finger [expr {$w_source / $ng_source}]
+fingers 0 p $w_source_finger $l_source \
+    {vdd vdd o2p vdd o2n vdd o2n vdd o2p vdd vdd} \
+    {vdd pbias pbias pbias pbias pbias pbias pbias pbias vdd}
+end_row load_sources source
+
 # ----------------------------------------------------------------------------
 # Guard rings
 # ----------------------------------------------------------------------------
 # The tap strips are the first and last rows of each region. Their sides are
 # drawn once the rows are placed.
-set region_right {nmos 0 pmos 0}
+set region_right {nmos 0 pmos 0 source 0}
 foreach row $rows {
     lassign $row name region items
     foreach item $items {
@@ -265,10 +277,15 @@ foreach row $rows {
     }
 }
 
-set nmos_left  [expr {-$ring_gap - $ring_n}]
-set nmos_right [expr {[dict get $region_right nmos] + $ring_gap + $ring_n}]
-set pmos_left  [expr {-$ring_gap - $ring_p}]
-set pmos_right [expr {[dict get $region_right pmos] + $ring_gap + $ring_p}]
+# Every ring leaves room at its left for the shared trunk columns, so that
+# no wire of the cell runs outside its ring.
+set inner_left   [expr {-$ring_gap - $column_room}]
+set nmos_left    [expr {$inner_left - $ring_n}]
+set nmos_right   [expr {[dict get $region_right nmos] + $ring_gap + $ring_n}]
+set pmos_left    [expr {$inner_left - $ring_p}]
+set pmos_right   [expr {[dict get $region_right pmos] + $ring_gap + $ring_p}]
+set source_left  [expr {$inner_left - $ring_p}]
+set source_right [expr {[dict get $region_right source] + $ring_gap + $ring_p}]
 
 strip p $nmos_left $nmos_right $ring_n vss up
 end_row ring_n_bottom nmos
@@ -278,9 +295,14 @@ strip n $pmos_left $pmos_right $ring_p vdd up
 end_row ring_p_bottom pmos
 strip n $pmos_left $pmos_right $ring_p vdd ""
 end_row ring_p_top pmos
+strip n $source_left $source_right $ring_p vdd up
+end_row ring_s_bottom source
+strip n $source_left $source_right $ring_p vdd ""
+end_row ring_s_top source
 
 set order {ring_n_bottom sources switches pair_pn pair_np resistors ring_n_top
-           ring_p_bottom steering hys_sources ring_p_top}
+           ring_p_bottom steering hys_sources ring_p_top
+           ring_s_bottom load_sources ring_s_top}
 set by_name {}
 foreach row $rows {
     dict set by_name [lindex $row 0] $row
@@ -351,7 +373,7 @@ foreach name $order {
     }
 
     # n-well clear of the substrate ring
-    if {$name eq "ring_p_bottom"} {
+    if {$name in {ring_p_bottom ring_s_bottom}} {
         set height $well_gap
     }
     set origin [expr {$cursor + $height - $low}]
@@ -390,13 +412,16 @@ foreach row $placed {
 # ring sides and n-well
 foreach {first last width type left right} [list \
         ring_n_bottom ring_n_top $ring_n p $nmos_left $nmos_right \
-        ring_p_bottom ring_p_top $ring_p n $pmos_left $pmos_right] {
+        ring_p_bottom ring_p_top $ring_p n $pmos_left $pmos_right \
+        ring_s_bottom ring_s_top $ring_p n $source_left $source_right] {
     set diffusion [expr {$type eq "p" ? "psd" : "nsd"}]
     set contact [expr {$type eq "p" ? "psc" : "nsc"}]
     set bottom [dict get $ring_y $first]
     set top [expr {[dict get $ring_y $last] + $width}]
     set middle [expr {$width / 2.0}]
-    foreach x [list $left [expr {$right - $width}]] {
+    # The inner side keeps every device within the latch-up distance of a
+    # tap, with the trunk columns between it and the outer side.
+    foreach x [list $left [expr {-$ring_gap - $width}] [expr {$right - $width}]] {
         paint_rect $diffusion $x $bottom [expr {$x + $width}] $top
         paint_rect $contact [expr {$x + $middle - 0.08}] [expr {$bottom + 0.17}] [expr {$x + $middle + 0.08}] [expr {$top - 0.17}]
         paint_rect m1 [expr {$x + $middle - 0.13}] [expr {$bottom + 0.12}] [expr {$x + $middle + 0.13}] [expr {$top - 0.12}]
@@ -459,7 +484,7 @@ foreach net $signal_nets {
 
 # The other trunks share columns at the left where their spans do not meet.
 set column_top {}
-set trunk_right [expr {min($nmos_left, $pmos_left) - 1.0}]
+set trunk_right [expr {-$ring_gap}]
 set trunk_nets {}
 dict for {net heights} $net_tracks {
     if {![dict exists $trunk_x $net] && ([llength $heights] > 1 || [lsearch $ports $net] >= 0)} {
@@ -478,6 +503,9 @@ foreach item [lsort -real -index 1 $trunk_nets] {
     lset column_top $column [expr {max($high, $low + 1.0)}]
     trunk $net [expr {$trunk_right - $column * $trunk_pitch}] $low $high
 }
+if {[llength $column_top] * $trunk_pitch > $column_room - $ring_gap} {
+    error "thr_stage: [llength $column_top] trunk columns do not fit inside the rings"
+}
 
 dict for {key positions} $track_span {
     set net [lindex $key 2]
@@ -491,6 +519,53 @@ dict for {key positions} $track_span {
     set high [expr {max([tcl::mathfunc::max {*}$positions], $low + 1.0)}]
     paint_rect m2 [expr {$low - 0.16}] [expr {$y_track - $track_width / 2.0}] [expr {$high + 0.16}] [expr {$y_track + $track_width / 2.0}]
 }
+
+# ----------------------------------------------------------------------------
+# Degeneration capacitor
+# ----------------------------------------------------------------------------
+# The MIM sits over the input pair, top plate isp and bottom plate isn. Each
+# plate is reached by a via stack from its own trunk, below the plate, where
+# the vias keep their distance from the MIM edge.
+set x_isp [dict get $trunk_x isp]
+set x_isn [dict get $trunk_x isn]
+if {abs($x_isp - $x_isn) > $w_cap} {
+    error "thr_stage: isp and isn trunks too far apart for the capacitor"
+}
+set pair_right 0
+foreach item [lindex [dict get $by_name pair_pn] 2] {
+    set pair_right [expr {max($pair_right, [lindex $item 3])}]
+}
+set reach  [expr {$w_cap / 2.0 - 1.0}]
+set cap_x  [expr {min(max($pair_right / 2.0, max($x_isp, $x_isn) - $reach), min($x_isp, $x_isn) + $reach)}]
+set cap_y  [expr {([dict get $ring_y pair_pn] + [dict get $ring_y pair_np] + $w_pair_finger) / 2.0}]
+set half   [expr {$w_cap / 2.0}]
+set bottom [expr {$cap_y - $half}]
+
+paint_rect m5 [expr {$cap_x - $half - 0.6}] [expr {$bottom - 0.6}] [expr {$cap_x + $half + 0.6}] [expr {$cap_y + $half + 0.6}]
+paint_rect mimcap [expr {$cap_x - $half}] $bottom [expr {$cap_x + $half}] [expr {$cap_y + $half}]
+paint_rect mimcc [expr {$cap_x - $half + 0.2}] [expr {$bottom + 0.2}] [expr {$cap_x + $half - 0.2}] [expr {$cap_y + $half - 0.2}]
+paint_rect m6 [expr {$cap_x - $half + 0.2}] [expr {$bottom + 0.2}] [expr {$cap_x + $half - 0.2}] [expr {$cap_y + $half - 0.2}]
+
+proc stack {x y layers} {
+    foreach {via metal} $layers {
+        paint_rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        paint_rect $metal [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# bottom plate, isn
+set y_isn [expr {$bottom - 1.8}]
+paint_rect m5 [expr {$x_isn - 0.5}] [expr {$y_isn - 0.4}] [expr {$x_isn + 0.5}] [expr {$bottom - 0.5}]
+paint_rect m3 [expr {$x_isn - 0.11}] [expr {$y_isn - 0.3}] [expr {$x_isn + 0.11}] $cap_y
+stack $x_isn $y_isn {via3 m4 via4 m5}
+
+# top plate, isp
+set y_isp [expr {$bottom - 4.0}]
+paint_rect m5 [expr {$x_isp - 0.5}] [expr {$y_isp - 1.2}] [expr {$x_isp + 0.5}] [expr {$y_isp + 0.5}]
+paint_rect via5 [expr {$x_isp - 0.31}] [expr {$y_isp - 0.31}] [expr {$x_isp + 0.31}] [expr {$y_isp + 0.31}]
+paint_rect m6 [expr {$x_isp - 0.82}] [expr {$y_isp - 0.82}] [expr {$x_isp + 0.82}] [expr {$bottom + 0.6}]
+paint_rect m3 [expr {$x_isp - 0.11}] [expr {$y_isp - 1.1}] [expr {$x_isp + 0.11}] $cap_y
+stack $x_isp [expr {$y_isp - 0.8}] {via3 m4 via4 m5}
 
 # ----------------------------------------------------------------------------
 # Output
