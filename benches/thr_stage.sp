@@ -293,25 +293,25 @@ if $same ne 0
   let fullsink = fullsink + @n.xdac.xmnb2.nsg13_lv_nmos[ids]
   let fullsink = fullsink + @n.xdac.xmnb1.nsg13_lv_nmos[ids]
   let fullsink = fullsink + @n.xdac.xmnb0.nsg13_lv_nmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt14.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt13.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt12.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt11.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt10.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt9.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt8.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt7.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt6.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt5.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt4.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt3.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt2.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt1.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpt0.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpb3.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpb2.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpb1.nsg13_lv_pmos[ids]
-  let fullsource = fullsource - @n.xdac.xmpb0.nsg13_lv_pmos[ids]
+  let fullsource = fullsource + abs(@n.xdac.xmpt14.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt13.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt12.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt11.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt10.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt9.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt8.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt7.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt6.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt5.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt4.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt3.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt2.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt1.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpt0.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpb3.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpb2.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpb1.nsg13_lv_pmos[ids])
+  let fullsource = fullsource + abs(@n.xdac.xmpb0.nsg13_lv_pmos[ids])
   let sinkfull = fullsink/fullsource
   set mpair0v = "$&mpair"
   set drop0v = "$&drop"
