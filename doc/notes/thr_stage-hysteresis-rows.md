@@ -17,4 +17,4 @@ The hysteresis sources were set between the two rows: L = 7.5 um for the PMOS so
 | hysteresis_top at the pins | 21.2 | 22.0 | 20.8 | 14 to 26 mV |
 | stage_hysteresis_top at the stage input | 27.3 | 30.2 | 24.5 | 24 to 36 mV |
 
-The stage row keeps 0.5 mV of margin at ff_hot. Centring the channel on exactly 20 mV needs the stage row's centre restated from the measured ratio.
+With the core extracted, hysteresis_top is 21.8, 22.6 and 21.3 mV (run /tmp/cut-thr/ext_all) and stage_hysteresis_top 27.7, 30.7 and 25.0 mV (`signoff run signoff/thr_stage.toml`). The stage row keeps 0.5 mV of margin at ff_hot on the schematic and 1.0 mV extracted. Centring the channel on exactly 20 mV needs the stage row's centre restated from the measured ratio.
