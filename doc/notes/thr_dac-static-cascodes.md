@@ -18,7 +18,7 @@ A replica stack of a single unit was tried first. The whole channel's operating 
 
 ## 4 Results
 
-The following table gives the figures of benches/thr_stage.sp and of the dac bench (schematic, `signoff sim build/dev/thr.toml stage ...` in /tmp/cut-thr/stage_final and `signoff sim signoff/limen.toml dac --corner tt,ss_cold,ff_hot --schematic --samples 0` in /tmp/cut-thr/dac_final).
+The following table gives the figures of benches/thr_stage.sp and of the dac bench (schematic, `signoff sim build/dev/thr.toml stage --corner tt,ss_cold,ff_hot --schematic --samples 0`, with a development configuration that adds benches/thr_stage.sp, and `signoff sim signoff/limen.toml dac --corner tt,ss_cold,ff_hot --schematic --samples 0`).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

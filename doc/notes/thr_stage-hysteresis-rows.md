@@ -10,11 +10,11 @@ The stage row is centred on 30 mV, taken as 20 mV times A1 = 1.5. The channel di
 
 ## 3 Fix
 
-The hysteresis sources were set between the two rows: L = 7.5 um for the PMOS sources and 10.1 um for the NMOS sinks (7.0 and 9.5 um in the first cut, 22.4 mV at the pins at tt). The following table gives both rows on the schematic (runs /tmp/cut-thr/hys_final and /tmp/cut-thr/stage_final).
+The hysteresis sources were set between the two rows: L = 7.5 um for the PMOS sources and 10.1 um for the NMOS sinks (7.0 and 9.5 um in the first cut, 22.4 mV at the pins at tt). The following table gives both rows on the schematic (`signoff sim signoff/limen.toml hysteresis --corner tt,ss_cold,ff_hot --schematic --samples 0` and the cell command above).
 
 | Row | tt | ss_cold | ff_hot | Limits |
 |---|---|---|---|---|
 | hysteresis_top at the pins | 21.2 | 22.0 | 20.8 | 14 to 26 mV |
 | stage_hysteresis_top at the stage input | 27.3 | 30.2 | 24.5 | 24 to 36 mV |
 
-With the core extracted, hysteresis_top is 21.8, 22.6 and 21.3 mV (run /tmp/cut-thr/ext_all) and stage_hysteresis_top 27.7, 30.7 and 25.0 mV (`signoff run signoff/thr_stage.toml`). The stage row keeps 0.5 mV of margin at ff_hot on the schematic and 1.0 mV extracted. Centring the channel on exactly 20 mV needs the stage row's centre restated from the measured ratio.
+With the core extracted, hysteresis_top is 21.8, 22.6 and 21.3 mV (the same command without --schematic) and stage_hysteresis_top 27.7, 30.7 and 25.0 mV (`signoff run signoff/thr_stage.toml`). The stage row keeps 0.5 mV of margin at ff_hot on the schematic and 1.0 mV extracted. Centring the channel on exactly 20 mV needs the stage row's centre restated from the measured ratio.

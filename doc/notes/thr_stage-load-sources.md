@@ -6,7 +6,7 @@ Each output node carries a PMOS source from pbias (16/3.7 um, 59 um^2, four fing
 
 ## 2 Failure
 
-The sources are not saturated at the baseline. With the stage input at zero, benches/thr_stage.sp gives the following figures (schematic, `signoff sim build/dev/thr.toml stage --corner tt,ss_cold,ff_hot --schematic --samples 0`, run /tmp/cut-thr/stage_final). The margin is VDS less VDSS of the worse source.
+The sources are not saturated at the baseline. With the stage input at zero, benches/thr_stage.sp gives the following figures (schematic, `signoff sim build/dev/thr.toml stage --corner tt,ss_cold,ff_hot --schematic --samples 0`). The margin is VDS less VDSS of the worse source.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
