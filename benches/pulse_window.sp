@@ -42,15 +42,16 @@ vprobe probe  0      pwl(0 0 {tflat} 0 {tflat+0.21u} {-depth} {tflat+tlobe} 0 {t
 * Sample and hold of the pin voltage, bench only. base tracks vd for the
 * first 10 ns, ahead of the probe. hold tracks vd (0.1 ns) until the first
 * rising edge of out charges flag, which then holds it at the static
-* threshold. basel and
-* baseh track vd over the 100 ns before each pulse, which rides on them.
+* threshold, keeping 10 pS to vd (0.1 s) so that the operating point
+* after a reset never finds it floating. basel and baseh track vd over
+* the 100 ns before each pulse, which rides on them.
 bvd    vd     0      v = v(inp) - v(inn)
 bflag  0      flag   i = 1m*(1 + tanh(50*(v(out) - 0.5*v(vdd))))/2
 cflag  flag   0      1p
 rflag  flag   0      1g
 bbase  0      base   i = (time < 10n ? 1 : 0)*10m*(v(vd) - v(base))
 cbase  base   0      1p
-bhold  0      hold   i = (v(flag) < 0.1 ? 1 : 0)*10m*(v(vd) - v(hold))
+bhold  0      hold   i = (v(flag) < 0.1 ? 1 : 1e-9)*10m*(v(vd) - v(hold))
 chold  hold   0      1p
 bbasel 0      basel  i = (time > {tlow-100n} && time < {tlow} ? 1 : 0)*10m*(v(vd) - v(basel))
 cbasel basel  0      1p
