@@ -5,56 +5,60 @@ V {}
 S {}
 E {}
 T {preamp.sch - servoed resistively loaded input amplifier} -400 -620 0 0 0.4 0.4 {}
-T {loads: 2.0 k, 0.245 V drop at 122 uA a side, clipped output 2 x 111 uA x 2.0 k = 0.45 V} -400 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {loads: 4.0 k, 0.245 V drop at 61 uA a side, clipped output 2 x 55.5 uA x 4.0 k = 0.45 V; twice the area of the 2 k loads for the A1 ratio} -400 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=2u l=30.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 -420 0 0 {name=l2 lab=o1p}
-C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RLN w=2u l=15.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RLN w=2u l=30.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -480 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -420 0 0 {name=l4 lab=o1n}
-T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode, W = 40 um puts gm/I near 15 at tt, so 1/gm is a little under half of R_L / A1} -400 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -300 0 0 {name=MINP l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {main pair: L = 0.5 um keeps VT low for tail headroom at 0.70 V common mode, W = 20 um keeps the current density and gm/I of the 40 um pair at half the current, so 1/gm doubles with the resistors} -400 -360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -300 0 0 {name=MINP l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=6.8p ps=56u pd=56u}
+as=3.4p ad=3.4p ps=28u pd=28u}
 C {lab_pin.sym} -200 -330 0 1 {name=l9 lab=o1n}
 C {lab_pin.sym} -240 -300 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} -200 -270 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} -200 -300 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -300 0 1 {name=MINN l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -300 0 1 {name=MINN l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=6.8p ps=56u pd=56u}
+as=3.4p ad=3.4p ps=28u pd=28u}
 C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=o1p}
 C {lab_pin.sym} 240 -300 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=sn}
 C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
-T {degeneration: 2.8 k of rppd in parallel with 2.1 k of rhigh, 1.18 k at tt, n R_S / 2 + 1/gm = R_L / 1.5} -400 -260 0 0 0.25 0.25 {}
+T {degeneration: 5.6 k of rppd in parallel with 4.0 k of rhigh, 2.34 k at tt, n R_S / 2 + 1/gm = R_L / 1.5; rhigh at 2.8 x 8.1 um, four times the area of the 2 k part, for the A1 ratio} -400 -260 0 0 0.25 0.25 {}
 T {rhigh carries 57 % of the conductance and moves +38 % at ss_cold and -34 % at ff_hot, so n R_S / 2 + 1/gm follows R_L although 1/gm moves the other way} -400 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=21.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 30 -200 0 1 {name=l18 lab=sn}
-C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=RSH w=2u l=2.8u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {zero: 1.2 pF across the degeneration, lead of about R_S C times the resistor share, DC trip unchanged; 0.6 pF left the 1.04 pulse unanswered at tt} -400 -222 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 240 -200 1 0 {name=CZ model=cap_cmim w=28.3u l=28.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 210 -200 0 0 {name=l51 lab=sp}
+C {lab_pin.sym} 270 -200 0 1 {name=l52 lab=sn}
+C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=RSH w=2.8u l=8.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 90 -200 0 0 {name=l49 lab=sp}
 C {lab_pin.sym} 150 -200 0 1 {name=l50 lab=sn}
-T {split tails: 111 uA each at tt, 4.5 uA/um against the 5 uA/um of nbias, the source resistor (0.2 k) taking the VGS difference} -400 -165 0 0 0.25 0.25 {}
+T {split tails: 55.5 uA each at tt, 4.5 uA/um against the 5 uA/um of nbias, the source resistor (0.4 k) taking the VGS difference} -400 -165 0 0 0.25 0.25 {}
 T {so the current rises 4.5 % at ff_hot and falls 4 % at ss_cold, which evens the clip margin over the code-255 trip between the two} -400 -150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.5p ad=8.5p ps=52.72u pd=52.72u}
+as=4.25p ad=4.25p ps=26.36u pd=26.36u}
 C {lab_pin.sym} -200 -130 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -240 -100 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} -200 -70 0 1 {name=l21 lab=tp}
 C {lab_pin.sym} -200 -100 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MTN l=1u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MTN l=1u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.5p ad=8.5p ps=52.72u pd=52.72u}
+as=4.25p ad=4.25p ps=26.36u pd=26.36u}
 C {lab_pin.sym} 200 -130 0 0 {name=l23 lab=sn}
 C {lab_pin.sym} 240 -100 0 1 {name=l24 lab=nbias}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=tn}
 C {lab_pin.sym} 200 -100 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RTP w=1u l=0.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RTP w=0.5u l=0.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -30 0 0 {name=l45 lab=tp}
 C {lab_pin.sym} -200 30 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RTN w=1u l=0.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RTN w=0.5u l=0.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l47 lab=tn}
 C {lab_pin.sym} 200 30 0 0 {name=l48 lab=vss}
 T {auxiliary pair: degenerated so that 0.3 V of vc moves o1p - o1n by about 39 mV (aux_gain -0.13 at tt), 26 mV at the input} 300 -360 0 0 0.25 0.25 {}
@@ -72,20 +76,20 @@ C {lab_pin.sym} 600 -330 0 0 {name=l31 lab=o1n}
 C {lab_pin.sym} 640 -300 0 1 {name=l32 lab=vref}
 C {lab_pin.sym} 600 -270 0 0 {name=l33 lab=an}
 C {lab_pin.sym} 600 -300 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/rppd.sym} 500 -200 1 0 {name=RSA w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -200 1 0 {name=RSA w=0.5u l=24.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 470 -200 0 0 {name=l35 lab=ap}
 C {lab_pin.sym} 530 -200 0 1 {name=l36 lab=an}
-T {auxiliary tails: 12 uA each, just enough to steer the servo's range} 300 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=MTAC l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {auxiliary tails: 6 uA each, just enough to steer the servo's range, halved with the main tails so the loads drop no more} 300 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=MTAC l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.82p ad=0.82p ps=5.48u pd=5.48u}
+as=0.41p ad=0.41p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 400 -130 0 1 {name=l37 lab=ap}
 C {lab_pin.sym} 360 -100 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 400 -70 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 400 -100 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=MTAR l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=MTAR l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.82p ad=0.82p ps=5.48u pd=5.48u}
+as=0.41p ad=0.41p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 600 -130 0 0 {name=l41 lab=an}
 C {lab_pin.sym} 640 -100 0 1 {name=l42 lab=nbias}
 C {lab_pin.sym} 600 -70 0 0 {name=l43 lab=vss}
