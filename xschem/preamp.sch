@@ -27,7 +27,7 @@ C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=o1p}
 C {lab_pin.sym} 240 -300 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=sn}
 C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
-T {degeneration: 5.6 k of rppd in parallel with 4.0 k of rhigh, 2.34 k at tt, n R_S / 2 + 1/gm = R_L / 1.5; rhigh at 2.8 x 8.1 um, four times the area of the 2 k part, for the A1 ratio} -400 -260 0 0 0.25 0.25 {}
+T {degeneration: 5.6 k of rppd in parallel with 4.0 k of rhigh, 2.34 k at tt, n R_S / 2 + 1/gm = R_L / 1.5; rhigh at 4 x 11.7 um, eight times the area of the 2 k part, because at four times it still gave 0.14 mV of threshold sigma} -400 -260 0 0 0.25 0.25 {}
 T {rhigh carries 57 % of the conductance and moves +38 % at ss_cold and -34 % at ff_hot, so n R_S / 2 + 1/gm follows R_L although 1/gm moves the other way} -400 -240 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=21.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
@@ -36,7 +36,7 @@ T {zero: 1.2 pF across the degeneration, lead of about R_S C times the resistor 
 C {sg13g2_pr/cap_cmim.sym} 240 -200 1 0 {name=CZ model=cap_cmim w=28.3u l=28.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 210 -200 0 0 {name=l51 lab=sp}
 C {lab_pin.sym} 270 -200 0 1 {name=l52 lab=sn}
-C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=RSH w=2.8u l=8.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=RSH w=4u l=11.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 90 -200 0 0 {name=l49 lab=sp}
 C {lab_pin.sym} 150 -200 0 1 {name=l50 lab=sn}
 T {split tails: 55.5 uA each at tt, 4.5 uA/um against the 5 uA/um of nbias, the source resistor (0.4 k) taking the VGS difference} -400 -165 0 0 0.25 0.25 {}
