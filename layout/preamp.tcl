@@ -6,32 +6,35 @@
 # Device sizes (um)
 # ----------------------------------------------------------------------------
 # Input pair XMINP, XMINN: total width of each side
-set pair_w      40.0
+set pair_w      20.0
 set pair_l      0.5
-set pair_nf     8
+set pair_nf     4
 
 # Tails XMTP, XMTN and their source resistors XRTP, XRTN
-set tail_w      25.0
+set tail_w      12.5
 set tail_l      1.0
-set tail_nf     4
-set rt_w        1.0
+set tail_nf     2
+set rt_w        0.5
 set rt_l        0.55
 
 # Auxiliary pair XMAC, XMAR and its tails XMTAC, XMTAR
 set aux_w       2.0
 set aux_l       1.0
-set aux_tail_w  2.4
+set aux_tail_w  1.2
 set aux_tail_l  1.0
 
 # Resistors XRS, XRSH (rhigh), XRLP, XRLN, XRSA
 set rs_w        1.0
-set rs_l        10.5
-set rsh_w       2.0
-set rsh_l       2.8
+set rs_l        21.3
+set rsh_w       4.0
+set rsh_l       11.7
 set rl_w        2.0
-set rl_l        15.3
+set rl_l        30.9
 set rsa_w       0.5
-set rsa_l       12.0
+set rsa_l       24.3
+
+# Degeneration capacitor XCZ, square
+set cap_w       28.3
 
 # ----------------------------------------------------------------------------
 # Placement and wiring
@@ -61,6 +64,12 @@ set pad_h       0.16
 set pad_ext     0.37
 set head        0.43
 set head_pad    0.15
+set plate_edge  0.6
+set top_pad     1.64
+set top_gap     1.0
+
+# Magic cuts the 0.42 um TopVia1 only with 0.1 um of painted border round it
+set top_via     0.62
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set gds_path [file join $root build layout preamp.gds]
@@ -89,14 +98,14 @@ proc vwire {layer x y0 y1 width} {
     rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
 }
 
-# Metal pads of 0.4 um meet the Metal2 and Metal3 minimum area
+# Metal pads of 0.4 um meet the Metal2 to Metal4 minimum area
 proc via {level x y} {
     global via_pad
     set x [snap $x]
     set y [snap $y]
     set half [expr {$via_pad / 2.0}]
-    set lower [lindex {metal1 metal2} [expr {$level - 1}]]
-    set upper [lindex {metal2 metal3} [expr {$level - 1}]]
+    set lower [lindex {metal1 metal2 metal3 metal4} [expr {$level - 1}]]
+    set upper [lindex {metal2 metal3 metal4 metal5} [expr {$level - 1}]]
     rect $lower [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect $upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -273,8 +282,12 @@ for {set i 0} {$i < [llength $slots]} {incr i} {
     lappend slot_x [expr {($i - 3) * $slot_pitch}]
 }
 
+# Top plate tab of XCZ to the right of its bottom plate
+set plate_half [expr {$cap_w / 2.0 + $plate_edge}]
+set top_x      [expr {$plate_half + $top_gap + $top_pad / 2.0}]
+
 set half_width [expr {max($stack_edge + max($aux_width, $aux_tail_width), $dummy_x + $dummy_width / 2.0, \
-    3 * $slot_pitch + $load_w / 2.0)}]
+    3 * $slot_pitch + $load_w / 2.0, $top_x + $top_pad / 2.0)}]
 set lane_x     [expr {-$half_width - 0.5}]
 set ring_x     [expr {$half_width + $ring_clear + $ring_w}]
 
@@ -418,8 +431,8 @@ foreach x [list [expr {-$rt_x}] $rt_x] heads [list $rtp_heads $rtn_heads] {
     vwire metal1 $x [expr {$ring_w / 2.0}] [expr {[lindex $heads 0] + 0.08}] $stub_w
 }
 lassign $rsh_heads rsh_sp rsh_sn
-hwire metal2 [expr {[lindex $mtp_columns 0] - 0.2}] [expr {$rsh_sp + 0.2}] $y_tail_sp $track_w
-hwire metal2 [expr {$rsh_sn - 0.2}] [expr {[lindex $mtn_columns end] + 0.2}] $y_tail_sn $track_w
+hwire metal2 [expr {[lindex $mtp_columns 0] - 0.2}] [expr {max($rsh_sp, $bus_sp) + 0.2}] $y_tail_sp $track_w
+hwire metal2 [expr {min($rsh_sn, $bus_sn) - 0.2}] [expr {[lindex $mtn_columns end] + 0.2}] $y_tail_sn $track_w
 via 1 $rsh_sp $y_tail_sp
 vwire metal1 $rsh_sp $y_tail_sp $y_tail_sn $stub_w
 via 1 $rsh_sn $y_tail_sn
@@ -563,6 +576,33 @@ vwire metal3 0 [expr {$y_array_sn - 0.2}] [expr {$rs_high + 0.2}] $track_w
 via 2 0 $y_array_sn
 hwire metal2 -0.2 [expr {$bus_sn + 0.2}] $y_array_sn $track_w
 via 2 $bus_sn $y_array_sn
+
+# ----------------------------------------------------------------------------
+# Degeneration capacitor over the pair
+# ----------------------------------------------------------------------------
+set cap_y [snap [expr {($row0_lo + $row1_hi) / 2.0}]]
+set cap_cell [device_cell sg13g2::cap_cmim w $cap_w l $cap_w]
+box values [snap [expr {-$plate_half}]]um [snap [expr {$cap_y - $plate_half}]]um \
+    [snap [expr {-$plate_half}]]um [snap [expr {$cap_y - $plate_half}]]um
+getcell $cap_cell
+identify XCZ
+
+# Bottom plate to sp straight down from the plate
+via 3 $bus_sp $cap_y
+via 4 $bus_sp $cap_y
+
+# The generator draws no TopMetal1, so the top plate and its tab are painted
+# here, down through TopVia1 to a Metal5 island beside the plate
+set cap_half [expr {$cap_w / 2.0}]
+set tab_half [expr {$top_pad / 2.0}]
+set cut_half [expr {$top_via / 2.0}]
+rect metal6 [expr {-$cap_half}] [expr {$cap_y - $cap_half}] $cap_half [expr {$cap_y + $cap_half}]
+rect metal6 $cap_half [expr {$cap_y - $tab_half}] [expr {$top_x + $tab_half}] [expr {$cap_y + $tab_half}]
+rect metal5 [expr {$top_x - $tab_half}] [expr {$cap_y - $tab_half}] [expr {$top_x + $tab_half}] [expr {$cap_y + $tab_half}]
+rect via5 [expr {$top_x - $cut_half}] [expr {$cap_y - $cut_half}] [expr {$top_x + $cut_half}] [expr {$cap_y + $cut_half}]
+via 4 $top_x $cap_y
+hwire metal4 [expr {$bus_sn - 0.2}] [expr {$top_x + 0.2}] $cap_y $track_w
+via 3 $bus_sn $cap_y
 
 # ----------------------------------------------------------------------------
 # Ports
