@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {preamp.sch - servoed resistively loaded input amplifier} -400 -620 0 0 0.4 0.4 {}
-T {loads: 4.0 k, 0.245 V drop at 61 uA a side, clipped output 2 x 55.5 uA x 4.0 k = 0.45 V; twice the area of the 2 k loads for the A1 ratio} -400 -560 0 0 0.25 0.25 {}
+T {loads: 4.0 k, 0.25 V drop at 64 uA a side, clipped output 2 x 58 uA x 4.0 k = 0.46 V; twice the area of the 2 k loads for the A1 ratio} -400 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=RLP w=2u l=30.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -200 -420 0 0 {name=l2 lab=o1p}
@@ -27,9 +27,9 @@ C {lab_pin.sym} 200 -330 0 0 {name=l13 lab=o1p}
 C {lab_pin.sym} 240 -300 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=sn}
 C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
-T {degeneration: 5.6 k of rppd in parallel with 4.0 k of rhigh, 2.34 k at tt, n R_S / 2 + 1/gm = R_L / 1.5; rhigh at 4 x 11.7 um, eight times the area of the 2 k part, because at four times it still gave 0.14 mV of threshold sigma} -400 -260 0 0 0.25 0.25 {}
+T {degeneration: 5.8 k of rppd in parallel with 4.0 k of rhigh, 2.39 k at tt, n R_S / 2 + 1/gm = R_L / 1.5; rhigh at 4 x 11.7 um, eight times the area of the 2 k part, because at four times it still gave 0.14 mV of threshold sigma} -400 -260 0 0 0.25 0.25 {}
 T {rhigh carries 57 % of the conductance and moves +38 % at ss_cold and -34 % at ff_hot, so n R_S / 2 + 1/gm follows R_L although 1/gm moves the other way} -400 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=21.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 30 -200 0 1 {name=l18 lab=sn}
 T {zero: 1.2 pF across the degeneration, lead of about R_S C times the resistor share, DC trip unchanged; 0.6 pF left the 1.04 pulse unanswered at tt} -400 -222 0 0 0.25 0.25 {}
@@ -39,18 +39,18 @@ C {lab_pin.sym} 270 -200 0 1 {name=l52 lab=sn}
 C {sg13g2_pr/rhigh.sym} 120 -200 1 0 {name=RSH w=4u l=11.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 90 -200 0 0 {name=l49 lab=sp}
 C {lab_pin.sym} 150 -200 0 1 {name=l50 lab=sn}
-T {split tails: 55.5 uA each at tt, 4.5 uA/um against the 5 uA/um of nbias, the source resistor (0.4 k) taking the VGS difference} -400 -165 0 0 0.25 0.25 {}
+T {split tails: 58 uA each at tt, 4.5 uA/um against the 5 uA/um of nbias, the source resistor (0.4 k) taking the VGS difference; 13 um rather than 12.5 um for clip margin over mismatch at ff_hot} -400 -165 0 0 0.25 0.25 {}
 T {so the current rises 4.5 % at ff_hot and falls 4 % at ss_cold, which evens the clip margin over the code-255 trip between the two} -400 -150 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=MTP l=1u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.25p ad=4.25p ps=26.36u pd=26.36u}
+as=4.42p ad=4.42p ps=27.36u pd=27.36u}
 C {lab_pin.sym} -200 -130 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -240 -100 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} -200 -70 0 1 {name=l21 lab=tp}
 C {lab_pin.sym} -200 -100 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MTN l=1u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=MTN l=1u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.25p ad=4.25p ps=26.36u pd=26.36u}
+as=4.42p ad=4.42p ps=27.36u pd=27.36u}
 C {lab_pin.sym} 200 -130 0 0 {name=l23 lab=sn}
 C {lab_pin.sym} 240 -100 0 1 {name=l24 lab=nbias}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=tn}
