@@ -11,7 +11,7 @@ set pair_l      0.5
 set pair_nf     4
 
 # Tails XMTP, XMTN and their source resistors XRTP, XRTN
-set tail_w      12.5
+set tail_w      13.0
 set tail_l      1.0
 set tail_nf     2
 set rt_w        0.5
@@ -25,7 +25,7 @@ set aux_tail_l  1.0
 
 # Resistors XRS, XRSH (rhigh), XRLP, XRLN, XRSA
 set rs_w        1.0
-set rs_l        21.3
+set rs_l        22.3
 set rsh_w       4.0
 set rsh_l       11.7
 set rl_w        2.0
