@@ -28,7 +28,7 @@ C {lab_pin.sym} 240 -300 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 200 -270 0 0 {name=l15 lab=sn}
 C {lab_pin.sym} 200 -300 0 0 {name=l16 lab=vss}
 T {degeneration: 5.8 k of rppd in parallel with 4.0 k of rhigh, 2.39 k at tt, n R_S / 2 + 1/gm = R_L / 1.5; rhigh at 4 x 11.7 um, eight times the area of the 2 k part, because at four times it still gave 0.14 mV of threshold sigma} -400 -260 0 0 0.25 0.25 {}
-T {rhigh carries 57 % of the conductance and moves +38 % at ss_cold and -34 % at ff_hot, so n R_S / 2 + 1/gm follows R_L although 1/gm moves the other way} -400 -240 0 0 0.25 0.25 {}
+T {rhigh carries 59 % of the conductance and moves +38 % at ss_cold and -34 % at ff_hot, so n R_S / 2 + 1/gm follows R_L although 1/gm moves the other way} -400 -240 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 30 -200 0 1 {name=l18 lab=sn}

@@ -19,7 +19,7 @@ The threshold at the input is the stage's trip divided by A1, so any device that
 | whole cell, XRSH 4 x 11.7 um, tails of 12.5 um | | 0.185 | spread_rsh8_ff_hot |
 | whole cell, XRSH 4 x 11.7 um, tails of 13 um | | 0.182 | spread_final3_ff_hot |
 
-rhigh has a sheet mismatch of 5 % for 1 um^2 in the kit's model against 1.5 % for rppd, so XRSH dominates even at four times the area, and it carries 57 % of the degeneration's conductance. The main tails come next. Their mismatch is not removed by the servo, because it moves the mean current of the pair and with it 1/gm, which is about 57 % of A1's denominator at ff_hot. At half current the tails are half their former area.
+rhigh has a sheet mismatch of 5 % for 1 um^2 in the kit's model against 1.5 % for rppd, so XRSH dominates even at four times the area, and it carries 59 % of the degeneration's conductance. The main tails come next. Their mismatch is not removed by the servo, because it moves the mean current of the pair and with it 1/gm, which is about 57 % of A1's denominator at ff_hot. At half current the tails are half their former area.
 
 ## Fix
 
