@@ -17,18 +17,19 @@ ridac  vdd    idac   20k
 *   0.0 us  acq = 11, baseline -100 mV
 *   1.0 us  30 ns pulse during acq = 11
 *   2.0 us  200 ns pulse, acq falls at 2.1 us
-*   3.0 us  30 ns pulse after acq, hold width
-*   4.0 us  ramp at 25 mV/ns
-*   4.5 us  ramp at 75 mV/ns
-*   5.1 us  slow ramp at 0.05 mV/ns up, 6.0 us down
+*   4.0 us  30 ns pulse after acq, hold width
+*   6.0 us  ramp at 25 mV/ns
+*   6.5 us  ramp at 75 mV/ns
+*   7.1 us  slow ramp at 0.05 mV/ns up, 8.0 us down
+* Events sit 2 us apart because each decision holds the servo for about 1.1 us.
 vd     vd     0      pwl(0 -0.1
 +                        1.000u -0.1   1.002u 0.1   1.030u 0.1   1.032u -0.1
 +                        2.000u -0.1   2.002u 0.1   2.200u 0.1   2.202u -0.1
-+                        3.000u -0.1   3.002u 0.1   3.030u 0.1   3.032u -0.1
-+                        4.000u -0.1   4.008u 0.1   4.100u 0.1   4.102u -0.1
-+                        4.500u -0.1   4.50267u 0.1 4.600u 0.1   4.602u -0.1
-+                        5.000u -0.1   5.002u -0.02 5.100u -0.02 5.900u 0.02
-+                        6.000u 0.02   6.800u -0.02 6.900u -0.02)
++                        4.000u -0.1   4.002u 0.1   4.030u 0.1   4.032u -0.1
++                        6.000u -0.1   6.008u 0.1   6.100u 0.1   6.102u -0.1
++                        6.500u -0.1   6.50267u 0.1 6.600u 0.1   6.602u -0.1
++                        7.000u -0.1   7.002u -0.02 7.100u -0.02 7.900u 0.02
++                        8.000u 0.02   8.800u -0.02 8.900u -0.02)
 vcm    cm     0      {vdd-0.16}
 ep     sp     cm     vd 0  0.5
 en     sn     cm     vd 0 -0.5
@@ -59,7 +60,7 @@ chold  hold   0      10f
 .control
 set num_threads=1
 save v(vdd) v(o2p) v(o2n) v(out) v(dec) v(hold) v(xdut.gain_p) v(xdut.gain_n) i(vsense)
-tran 0.05n 6.9u
+tran 0.05n 8.9u
 
 let half = v(vdd)[0]/2
 let vdiff = v(o2p) - v(o2n)
@@ -73,20 +74,20 @@ let t0 = -1
 let t1 = -1
 let t2 = -1
 let t3 = -1
-meas tran t0 when vdiff=0 rise=1 from=4.0u to=4.4u
-meas tran t1 when v(out)=$halfs rise=1 from=4.0u to=4.4u
-meas tran t2 when vdiff=0 rise=1 from=4.5u to=4.9u
-meas tran t3 when v(out)=$halfs rise=1 from=4.5u to=4.9u
+meas tran t0 when vdiff=0 rise=1 from=6.0u to=6.4u
+meas tran t1 when v(out)=$halfs rise=1 from=6.0u to=6.4u
+meas tran t2 when vdiff=0 rise=1 from=6.5u to=6.9u
+meas tran t3 when v(out)=$halfs rise=1 from=6.5u to=6.9u
 
 * slow ramp trip points and gain
 let tr = -1
 let tf = -1
 let tm = -1
 let tp = -1
-meas tran tr when v(out)=$halfs rise=1 from=5.05u to=5.95u
-meas tran tf when v(out)=$halfs fall=1 from=6.0u to=6.85u
-meas tran tm when vdiff=-0.004 rise=1 from=5.05u to=5.95u
-meas tran tp when vdiff=0.004 rise=1 from=5.05u to=5.95u
+meas tran tr when v(out)=$halfs rise=1 from=7.05u to=7.95u
+meas tran tf when v(out)=$halfs fall=1 from=8.0u to=8.85u
+meas tran tm when vdiff=-0.004 rise=1 from=7.05u to=7.95u
+meas tran tp when vdiff=0.004 rise=1 from=7.05u to=7.95u
 let vtr = 1e9
 let vtf = 1e9
 let dm = 1e9
@@ -107,8 +108,8 @@ end
 * hold after the 30 ns pulse
 let th0 = -1
 let th1 = -1
-meas tran th0 when v(hold)=$halfs rise=1 from=2.95u to=3.5u
-meas tran th1 when v(hold)=$halfs fall=1 from=2.95u to=3.5u
+meas tran th0 when v(hold)=$halfs rise=1 from=3.95u to=5.9u
+meas tran th1 when v(hold)=$halfs fall=1 from=3.95u to=5.9u
 
 * blanking: pulse in acq, pulse across the acq edge, pulse after acq
 let oa = 1e9
@@ -120,11 +121,11 @@ meas tran oa max v(out) from=0.9u to=1.9u
 meas tran da max v(dec) from=0.9u to=1.9u
 meas tran ob max v(out) from=1.9u to=2.9u
 meas tran db find v(dec) at=2.15u
-meas tran oc max v(out) from=2.95u to=3.5u
+meas tran oc max v(out) from=3.95u to=5.9u
 
 * static current, quiet window after the hold
 let iq = -1
-meas tran iq avg i(vsense) from=3.6u to=3.95u
+meas tran iq avg i(vsense) from=5.6u to=5.95u
 
 * ----------------------------------------------------------------------------
 * Figures
