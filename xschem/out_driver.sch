@@ -83,7 +83,7 @@ C {lab_pin.sym} 1200 -1070 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1160 -1040 0 0 {name=l40 lab=regen_b}
 C {lab_pin.sym} 1200 -1010 0 1 {name=l41 lab=regen_b}
 C {lab_pin.sym} 1200 -1040 0 1 {name=l42 lab=vdd}
-T {pair: 8 um^2 a device at L = 0.5 um, in weak inversion so that a few millivolts steer the tail} 600 -970 0 0 0.25 0.25 {}
+T {pair: 12 um^2 a device at L = 0.5 um, in weak inversion so that a few millivolts steer the tail} 600 -970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -900 0 0 {name=MDP l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=8.16p ps=50.04u pd=50.04u}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1120 -930 0 1 {name=l47 lab=regen_b}
 C {lab_pin.sym} 1080 -900 0 0 {name=l48 lab=gain_n}
 C {lab_pin.sym} 1120 -870 0 1 {name=l49 lab=regen_tail}
 C {lab_pin.sym} 1120 -900 0 1 {name=l50 lab=vss}
-T {tail: 30 uA for the power limit, 0.1 ns slower at 20 fC than 40 uA} 600 -830 0 0 0.25 0.25 {}
+T {tail: 45 uA, loads widened with it so the latch nodes keep their level} 600 -830 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -760 0 0 {name=MDT l=1u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.06p ad=3.06p ps=18.68u pd=18.68u}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 960 -790 0 1 {name=l51 lab=regen_tail}
 C {lab_pin.sym} 920 -760 0 0 {name=l52 lab=nbias}
 C {lab_pin.sym} 960 -730 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 960 -760 0 1 {name=l54 lab=vss}
-T {single-ended output: three times the diode against a 15 uA sink, so single rises once a sixth of the tail has moved} 600 -690 0 0 0.25 0.25 {}
+T {single-ended output: three times the diode against a 22.5 uA sink, so single rises once a sixth of the tail has moved} 600 -690 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -620 0 0 {name=MO l=0.2u w=6.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.295p ad=2.295p ps=14.18u pd=14.18u}
