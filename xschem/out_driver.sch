@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {out_driver.sch - output driver} -400 -1260 0 0 0.4 0.4 {}
-T {gain stage: 45 uA a side into 4.8 k, a gain of 2.7 to 4.5 over corners, which divides the regenerating stage's offset} -400 -1140 0 0 0.25 0.25 {}
-T {loads: 4.8 k of rppd each, 1.3 k in common keeps the output level at vdd - 0.34 V so the next pair keeps its drain headroom} -400 -1115 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 -1060 0 0 {name=RC w=2u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gain stage: 30 uA a side, gm/I of 19 to 26 over corners, so 4.8 k loads give a gain of 2.2 to 3.2} -400 -1140 0 0 0.25 0.25 {}
+T {loads: 4.8 k of rppd each, 3.2 k in common lowers the output by 0.19 V so the next pair keeps its drain headroom} -400 -1115 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 -1060 0 0 {name=RC w=2u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -1090 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -100 -1030 0 0 {name=l2 lab=load_top}
 C {sg13g2_pr/rppd.sym} -200 -960 0 0 {name=RDP w=2u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -22,101 +22,101 @@ C {lab_pin.sym} 200 -930 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 -960 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 300 -990 0 0 {name=l9 lab=gain_n}
 C {lab_pin.sym} 300 -930 0 0 {name=l10 lab=vss}
-T {pair: 32 um^2 a device for 1 mV sigma, the largest line of the driver, L = 0.5 um for gm/I} -400 -900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -820 0 0 {name=MGP l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+T {pair: 18 um^2 a device for 1.3 mV sigma, L = 0.5 um for gm/I} -400 -900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -820 0 0 {name=MGP l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.76p ad=21.76p ps=133.44u pd=133.44u}
+as=12.24p ad=12.24p ps=74.72u pd=74.72u}
 C {lab_pin.sym} -200 -850 0 1 {name=l11 lab=gain_n}
 C {lab_pin.sym} -240 -820 0 0 {name=l12 lab=o2p}
 C {lab_pin.sym} -200 -790 0 1 {name=l13 lab=gain_tail}
 C {lab_pin.sym} -200 -820 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -820 0 0 {name=MGN l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -820 0 0 {name=MGN l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.76p ad=21.76p ps=133.44u pd=133.44u}
+as=12.24p ad=12.24p ps=74.72u pd=74.72u}
 C {lab_pin.sym} 40 -850 0 1 {name=l15 lab=gain_p}
 C {lab_pin.sym} 0 -820 0 0 {name=l16 lab=o2n}
 C {lab_pin.sym} 40 -790 0 1 {name=l17 lab=gain_tail}
 C {lab_pin.sym} 40 -820 0 1 {name=l18 lab=vss}
-T {tail: 90 uA, 3.3 um fingers because the tail sits 0.25 V above the reference diode} -400 -740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -660 0 0 {name=MGT l=1u w=16.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+T {tail: 60 uA, 2.2 um fingers because the tail sits 0.25 V above the reference diode} -400 -740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -660 0 0 {name=MGT l=1u w=11u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.61p ad=5.61p ps=36.4u pd=36.4u}
+as=3.74p ad=3.74p ps=25.4u pd=25.4u}
 C {lab_pin.sym} -80 -690 0 1 {name=l19 lab=gain_tail}
 C {lab_pin.sym} -120 -660 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} -80 -630 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} -80 -660 0 1 {name=l22 lab=vss}
 T {neutralising capacitors: each input to the output of its own side, so the stage gain takes} -400 -580 0 0 0.25 0.25 {}
 T {the pair's gate charge off the thr_stage output instead of adding its Miller part} -400 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -480 0 0 {name=CNP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -480 0 0 {name=CNP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -510 0 0 {name=l23 lab=gain_p}
 C {lab_pin.sym} -200 -450 0 0 {name=l24 lab=o2p}
-C {sg13g2_pr/cap_cmim.sym} 0 -480 0 0 {name=CNN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -480 0 0 {name=CNN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -510 0 0 {name=l25 lab=gain_n}
 C {lab_pin.sym} 0 -450 0 0 {name=l26 lab=o2n}
-T {regenerating stage: cross-coupled loads equal to the diodes, because a ratio of 1.4 held the flip for 1 ns on a ramp} 600 -1140 0 0 0.25 0.25 {}
+T {regenerating stage: cross-coupled loads 1.4 times the diodes, 2.4 mV of hysteresis at its input} 600 -1140 0 0 0.25 0.25 {}
 T {loads at L = 0.2 um, because their length and VT mismatch at 0.13 um set most of the ff_hot spread} 600 -1120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1040 0 0 {name=MLA l=0.2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1040 0 0 {name=MLA l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.765p ad=0.765p ps=5.18u pd=5.18u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 720 -1070 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 680 -1040 0 0 {name=l28 lab=regen_a}
 C {lab_pin.sym} 720 -1010 0 1 {name=l29 lab=regen_a}
 C {lab_pin.sym} 720 -1040 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -1040 0 0 {name=MXA l=0.2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -1040 0 0 {name=MXA l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.765p ad=0.765p ps=5.18u pd=5.18u}
+as=0.714p ad=0.714p ps=4.88u pd=4.88u}
 C {lab_pin.sym} 880 -1070 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 840 -1040 0 0 {name=l32 lab=regen_b}
 C {lab_pin.sym} 880 -1010 0 1 {name=l33 lab=regen_a}
 C {lab_pin.sym} 880 -1040 0 1 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -1040 0 0 {name=MXB l=0.2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -1040 0 0 {name=MXB l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.765p ad=0.765p ps=5.18u pd=5.18u}
+as=0.714p ad=0.714p ps=4.88u pd=4.88u}
 C {lab_pin.sym} 1040 -1070 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1000 -1040 0 0 {name=l36 lab=regen_a}
 C {lab_pin.sym} 1040 -1010 0 1 {name=l37 lab=regen_b}
 C {lab_pin.sym} 1040 -1040 0 1 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -1040 0 0 {name=MLB l=0.2u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -1040 0 0 {name=MLB l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.765p ad=0.765p ps=5.18u pd=5.18u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1200 -1070 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1160 -1040 0 0 {name=l40 lab=regen_b}
 C {lab_pin.sym} 1200 -1010 0 1 {name=l41 lab=regen_b}
 C {lab_pin.sym} 1200 -1040 0 1 {name=l42 lab=vdd}
-T {pair: 12 um^2 a device at L = 0.5 um, in weak inversion so that a few millivolts steer the tail} 600 -970 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -900 0 0 {name=MDP l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+T {pair: 8 um^2 a device for 2 mV sigma} 600 -970 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -900 0 0 {name=MDP l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=8.16p ps=50.04u pd=50.04u}
+as=2.72p ad=2.72p ps=17.36u pd=17.36u}
 C {lab_pin.sym} 800 -930 0 1 {name=l43 lab=regen_a}
 C {lab_pin.sym} 760 -900 0 0 {name=l44 lab=gain_p}
 C {lab_pin.sym} 800 -870 0 1 {name=l45 lab=regen_tail}
 C {lab_pin.sym} 800 -900 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -900 0 0 {name=MDN l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -900 0 0 {name=MDN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=8.16p ps=50.04u pd=50.04u}
+as=2.72p ad=2.72p ps=17.36u pd=17.36u}
 C {lab_pin.sym} 1120 -930 0 1 {name=l47 lab=regen_b}
 C {lab_pin.sym} 1080 -900 0 0 {name=l48 lab=gain_n}
 C {lab_pin.sym} 1120 -870 0 1 {name=l49 lab=regen_tail}
 C {lab_pin.sym} 1120 -900 0 1 {name=l50 lab=vss}
-T {tail: 45 uA, loads widened with it so the latch nodes keep their level} 600 -830 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -760 0 0 {name=MDT l=1u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {tail: 30 uA for the power limit, 0.1 ns slower at 20 fC than 40 uA} 600 -830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -760 0 0 {name=MDT l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.06p ad=3.06p ps=18.68u pd=18.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 960 -790 0 1 {name=l51 lab=regen_tail}
 C {lab_pin.sym} 920 -760 0 0 {name=l52 lab=nbias}
 C {lab_pin.sym} 960 -730 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 960 -760 0 1 {name=l54 lab=vss}
-T {single-ended output: three times the diode against a 22.5 uA sink, so single rises once a sixth of the tail has moved} 600 -690 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -620 0 0 {name=MO l=0.2u w=6.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {single-ended output: three times the diode against a 15 uA sink, so single rises only once the latch has flipped} 600 -690 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -620 0 0 {name=MO l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.295p ad=2.295p ps=14.18u pd=14.18u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 720 -650 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 680 -620 0 0 {name=l56 lab=regen_a}
 C {lab_pin.sym} 720 -590 0 1 {name=l57 lab=single}
 C {lab_pin.sym} 720 -620 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -500 0 0 {name=MOS l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -500 0 0 {name=MOS l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.53p ad=1.53p ps=9.68u pd=9.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 720 -530 0 1 {name=l59 lab=single}
 C {lab_pin.sym} 680 -500 0 0 {name=l60 lab=nbias}
 C {lab_pin.sym} 720 -470 0 1 {name=l61 lab=vss}

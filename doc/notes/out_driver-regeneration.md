@@ -29,3 +29,5 @@ The early trip of single shifts the driver's trip by 1 to 4 mV at its input (0.5
 ## 4 Result
 
 The kept cut takes 3.72, 3.80 and 3.82 ns at 20 fC at tt, ss_cold and ff_hot (schematic of every cell), and its driver-only spread at ff_hot is 0.61 mV. Its block bench draws 153 uA at tt against 96 uA before.
+
+This cut was not kept, because it chatters on a slow release (doc/notes/out_driver-release-chatter.md).
