@@ -40,13 +40,15 @@ vprobe probe  0      pwl(0 0 {tflat} 0 {tflat+0.21u} {-depth} {tflat+tlobe} 0 {t
 +                    {1.4*code*0.94m} {tflat+tramp+20n} 0)
 
 * Sample and hold of the pin voltage, bench only. base tracks vd for the
-* first 10 ns, ahead of the probe. hold tracks vd (0.1 ns) until the first
-* rising edge of out charges flag, which then holds it at the static
-* threshold, keeping 10 pS to vd (0.1 s) so that the operating point
-* after a reset never finds it floating. basel and baseh track vd over
-* the 100 ns before each pulse, which rides on them.
+* first 10 ns, ahead of the probe. flag is held at zero over the same
+* time, because the operating point alone once left it at hundreds of kV.
+* hold tracks vd (0.1 ns) until the first rising edge of out charges flag,
+* which then holds it at the static threshold, keeping 10 pS to vd (0.1 s)
+* so that the operating point after a reset never finds it floating.
+* basel and baseh track vd over the 100 ns before each pulse, which rides
+* on them.
 bvd    vd     0      v = v(inp) - v(inn)
-bflag  0      flag   i = 1m*(1 + tanh(50*(v(out) - 0.5*v(vdd))))/2
+bflag  0      flag   i = time < 10n ? -10m*v(flag) : 1m*(1 + tanh(50*(v(out) - 0.5*v(vdd))))/2
 cflag  flag   0      1p
 rflag  flag   0      1g
 bbase  0      base   i = (time < 10n ? 1 : 0)*10m*(v(vd) - v(base))

@@ -182,7 +182,82 @@ The second review, and three further readings of the revised plan, found the fol
      - The dac bench finds each trip by holding the stage output differential at zero.
      - dac bench.
 
-4 Cases found in verification
+4 Third review
+==============
+
+The third review ran the landed channel and read the revision of the plan. The figures below come from ``signoff sim`` on the schematic unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - 20 fC at ss_cold: four resistively loaded nodes and a 1.8 ns regenerating stage gave 4.2 to 4.3 ns extracted against 3 ns.
+     - high
+     - A cap_cmim across each degeneration: 1.2 pF between the preamplifier's sources and 0.65 pF between the thr_stage's.
+     - delay_20fc and walk_20_80fc at every corner, extracted. The row is still missed (signoff/pending).
+   * - R27
+     - A zero that leads the chain lets a pulse below the static threshold fire, and without one a pulse above it can give no edge.
+     - high
+     - pulse_window bench: 15 ns pulses at 0.96 and 1.04 of the static threshold of the same run, codes 64 and 192.
+     - pulse_window_errors at every corner. Each zero alone held the window at tt and ss_cold. Together they fire the 0.96 pulse at ss_cold on the schematic, and ff_hot misses the 1.04 pulse at every value tried (doc/notes/preamp-zero-tracking.md, doc/notes/thr_stage-degeneration-zero.md).
+   * - R28
+     - At ff_hot A2 is 1.24, so the driver's offset reaches the input nearly undivided.
+     - high
+     - PMOS sources from pbias under the thr_stage loads, loads 1.44 times longer, A2 1.39 to 1.68.
+     - threshold_spread at every corner. A faster, better matched driver (0.61 mV alone at ff_hot) chattered on a slow release and was not kept (doc/notes/out_driver-release-chatter.md).
+   * - R29
+     - The 2/1 um bias diodes and the small rhigh move every block's current and A1.
+     - medium
+     - pbias diode and its copies at L = 4 um (32 to 64 um^2), rhigh at eight times its first area.
+     - make spread: preamp 0.182 mV and bias_gen 0.30 mV at ff_hot. The nbias diode is still 2/1 um (doc/notes/bias_gen-diode-area.md).
+   * - R30
+     - An ideal 10 uA into about 26 pF of gate stops ngspice at node ibias.
+     - medium
+     - 50 kOhm and a 20 x 20 um cap_cmim between the ibias pin and the copies' gates, and a bench source of 50 MOhm and 1 pF (benches/bias.inc).
+     - clip_margin and errors_255 in CI. The threshold_range run at tt that stopped there ran to its end once with the filter (doc/notes/channel-timestep-ibias.md).
+   * - R31
+     - thr_dac's NMOS halves sank 16 % more than its PMOS halves delivered.
+     - medium
+     - A static cascode over every sink from a four-unit replica, reference ratio trimmed by sizing.
+     - thr_stage bench sink_ratio_full 0.990 to 1.013 at the three corners (doc/notes/thr_dac-static-cascodes.md).
+   * - R32
+     - The code-15 hysteresis sat 17 % above 20 mV.
+     - low
+     - Hysteresis currents reduced to 21.2 mV at tt, which keeps the thr_stage's own hysteresis row.
+     - hysteresis_top at every corner (doc/notes/thr_stage-hysteresis-rows.md).
+   * - R33
+     - CI took 28 to 35 minutes.
+     - medium
+     - Two whole-channel runs a corner and a faster DAC bench.
+     - Not yet done. ci_time stands in signoff/pending.
+   * - R34
+     - Loads three times longer slowed the thr_stage node more than the zeros buy back.
+     - high
+     - Loads held at 1.44 times.
+     - delay_20fc at every corner; doc/spread.md.
+   * - R35
+     - PMOS sources carrying two thirds of a side fall out of saturation at the baseline.
+     - medium
+     - Sources of 16/3.7 um carrying about 9 uA of about 28 uA a side.
+     - benches/thr_stage.sp prints their VDS. They are still in triode at the baseline (76 to 92 mV at code 64), because their VDSS exceeds the 0.16 V load drop allowed at code 255. source_saturation stands in signoff/pending.
+   * - R36
+     - At ff_hot and code 255 the high side's source keeps too little VDS.
+     - medium
+     - Load drop of at most 0.16 V at the code-255 trip with hysteresis code 15.
+     - thr_stage bench: drop_255 of 154 to 158 mV and pair margin of 40 to 188 mV at the three corners; errors_255 at ff_hot.
+   * - R37
+     - One merged whole-channel run would last 40 minutes or more.
+     - medium
+     - Two runs a corner split by starting state.
+     - Not yet done, with R33.
+
+5 Cases found in verification
 =============================
 
 The following cases were found by the benches and the model after the reviews, not by a reviewer. The hold time-out changes the architecture and has not had a review of its own.
