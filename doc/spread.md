@@ -39,3 +39,28 @@ The 20 fC delay at ss_cold is split node by node by `studies/node_delay.sp`: eve
 | Total | | | 4.22 ns | 2.9 ns |
 
 The output stage takes two and a half times its planned share. The neutralising capacitors across the driver's gain pair took the thr_stage node under its budget, and the longer loads of the regenerating stage, which halved its offset, slowed it. Before those changes the same study gave 0.71, 1.30, 0.54 and 1.37 ns (3.92 ns). The extracted wiring of the drawn thr_stage puts about 18 fF on each output node (20 fF was estimated).
+
+## 4 Degeneration zeros and the driver
+
+The delay step added a cap_cmim across each degeneration, put the preamplifier at half its current with its resistors doubled, hung PMOS sources from pbias under the thr_stage loads (loads 1.44 times longer) and filtered the bias reference. The following table gives each block's spread line at ff_hot after that step, each from `make spread GROUP=CELL CORNER=ff_hot` with 30 samples on the schematic of that block's own cut.
+
+| Block | Budget (mV) | ff_hot (mV) | Change |
+|---|---|---|---|
+| preamp | 0.18 | 0.182 | rhigh at eight times its first area |
+| thr_stage | 0.40 | 0.591 | pair 0.484 of it, PMOS sources added |
+| thr_dac | 0.15 | 0.106 | static cascodes over the sinks |
+| bias_gen | 0.15 | 0.30 | pbias diode and copies at L = 4 um, nbias diode still 2/1 um |
+| out_driver, as kept | 0.55 | 1.03 | landed driver |
+| out_driver, faster cut not kept | 0.55 | 0.61 | chatters on a slow release |
+
+The following table gives the trade of the step on the whole channel (schematic of every cell, `signoff sim` of delay and pulse_window at each corner on copies of the netlists). The pulse_window column counts edges on the 0.96 pulses and missing edges on the 1.04 pulses at codes 64 and 192.
+
+| Variant | 20 fC delay, tt / ss_cold / ff_hot | Walk, tt / ss_cold / ff_hot | pulse_window errors |
+|---|---|---|---|
+| preamp zero 1.2 pF alone, half current | 3.31 / 2.99 / 3.92 ns | 0.18 / -0.13 / 0.53 ns | 0 / 0 / 2 |
+| thr_stage zero 0.65 pF alone, full-current preamp | 3.58 / 3.38 / 4.01 ns | 0.31 / 0.07 / 0.57 ns | 0 / 0 / 0 |
+| both, 1.2 and 0.4 pF, landed driver | 3.38 / 2.86 / 4.18 ns | 0.19 / -0.20 / 0.64 ns | 0 / 0 / 2 |
+| both, 1.2 and 0.65 pF, landed driver (kept) | 2.98 / 2.43 / 3.82 ns | -0.01 / -0.43 / 0.46 ns | 0 / 2 / 2 |
+| both, 1.2 and 0.65 pF, faster driver | 3.01 / 2.55 / 3.66 ns | 0.08 / -0.33 / 0.50 ns | 0 / 2 / 2 |
+
+With the core extracted the kept cut gives 3.35, 3.29 and 4.15 ns at 20 fC (`signoff sim signoff/limen.toml delay --corner tt,ss_cold,ff_hot --samples 0`). The zeros' lead is largest at ss_cold and smallest at ff_hot, where the lag of the chain is largest, so every fixed pair of capacitors either fires a 0.96 pulse at ss_cold or misses a 1.04 pulse at ff_hot. The faster driver bought only 0.16 ns at ff_hot, which shows that the ff_hot delay is set by the stage gains in front of the driver, which fall there with gm/I and the bcs resistors.
