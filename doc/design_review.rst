@@ -214,8 +214,8 @@ The third review ran the landed channel and read the revision of the plan. The f
    * - R29
      - The 2/1 um bias diodes and the small rhigh move every block's current and A1.
      - medium
-     - pbias diode and its copies at L = 4 um (32 to 64 um^2), rhigh at eight times its first area.
-     - make spread: preamp 0.182 mV and bias_gen 0.30 mV at ff_hot. The nbias diode is still 2/1 um (doc/notes/bias_gen-diode-area.md).
+     - rhigh at eight times its first area. Bias diodes of 30 um^2 are not yet in place.
+     - make spread: preamp 0.182 mV at ff_hot. A pbias diode at L = 4 um gave 0.30 mV for bias_gen but stopped the servo nulling at ss_cold, so the diodes stay at 2/1 um (doc/notes/bias_gen-pbias-servo-null.md).
    * - R30
      - An ideal 10 uA into about 26 pF of gate stops ngspice at node ibias.
      - medium

@@ -21,7 +21,7 @@ C {lab_pin.sym} -40 -660 0 0 {name=l6 lab=ref_gate}
 C {lab_pin.sym} 0 -630 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 0 -660 0 1 {name=l8 lab=vss}
 T {idac: the DAC's 10 uA, sunk from its own reference diode, the threshold scale} 100 -700 0 0 0.25 0.25 {}
-T {pbias: half a reference copy, 5 uA into W/L = 2/1 at L = 4 um (32 um^2), so every PMOS mirror at L = 1 um carries 2.5 uA per um of W} -400 -560 0 0 0.25 0.25 {}
+T {pbias: half a reference copy, 5 uA into W/L = 2/1, so every PMOS mirror at L = 1 um carries 2.5 uA per um of W. At L = 4 um the servo could not null the preamplifier at ss_cold} -400 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 -460 0 0 {name=MCP l=48u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.38p ad=2.38p ps=14.68u pd=14.68u}
@@ -29,17 +29,17 @@ C {lab_pin.sym} -200 -490 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} -240 -460 0 0 {name=l10 lab=ref_gate}
 C {lab_pin.sym} -200 -430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -200 -460 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -460 0 0 {name=MPD l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -460 0 0 {name=MPD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 0 -490 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -40 -460 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 0 -430 0 1 {name=l15 lab=pbias}
 C {lab_pin.sym} 0 -460 0 1 {name=l16 lab=vdd}
-T {nbias: 10 uA from a 64 um^2 copy of pbias into W/L = 2/1, the width of every NMOS copy, so each at L = 1 um carries 5 uA per um of W} -400 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -220 -260 0 0 {name=MPN l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {nbias: 10 uA from pbias into W/L = 2/1, the width of every NMOS copy, so each at L = 1 um carries 5 uA per um of W} -400 -360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -260 0 0 {name=MPN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=33.36u pd=33.36u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} -200 -290 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -240 -260 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} -200 -230 0 1 {name=l19 lab=nbias}
@@ -59,10 +59,10 @@ C {lab_pin.sym} 200 -290 0 1 {name=l25 lab=ispare}
 C {lab_pin.sym} 160 -260 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 200 -230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 200 -260 0 1 {name=l28 lab=vss}
-T {vref: 5 uA from a 32 um^2 copy into 120 k of rppd, about 0.6 V within 10 %, the centre of the servo vc range} 100 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -460 0 0 {name=MPR l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {vref: 5 uA into 120 k of rppd, about 0.6 V within 10 %, the centre of the servo vc range} 100 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -460 0 0 {name=MPR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 200 -490 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 160 -460 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 200 -430 0 1 {name=l31 lab=vref}

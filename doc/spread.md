@@ -49,7 +49,7 @@ The delay step added a cap_cmim across each degeneration, put the preamplifier a
 | preamp | 0.18 | 0.182 | rhigh at eight times its first area |
 | thr_stage | 0.40 | 0.591 | pair 0.484 of it, PMOS sources added |
 | thr_dac | 0.15 | 0.106 | static cascodes over the sinks |
-| bias_gen | 0.15 | 0.30 | pbias diode and copies at L = 4 um, nbias diode still 2/1 um |
+| bias_gen | 0.15 | 0.39 | as landed; the 0.30 mV cut with pbias devices at L = 4 um stopped the servo nulling at ss_cold |
 | out_driver, as kept | 0.55 | 1.03 | landed driver |
 | out_driver, faster cut not kept | 0.55 | 0.61 | chatters on a slow release |
 

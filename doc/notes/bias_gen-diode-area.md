@@ -18,3 +18,5 @@ The pbias diode and its two copies in this cell are drawn at L = 4 um with their
 A long PMOS diode therefore still sets 2.5 uA per um of W in the L = 1 um copies of the other blocks. A long NMOS diode does not, because the 1 um copies have a higher threshold voltage, and they would carry far less than 5 uA per um. The nbias diode stays at 2/1 um until it is built from 2/1 um units in series and in parallel, which keeps the copies' threshold voltage.
 
 The reference diode keeps its gate on the ibias pin, and its copies (idac and the pbias feed) take their gates through 50 k of rppd with a 20 x 20 um cap_cmim. Putting the RC inside the diode's own loop was avoided, because the loop would ring against the pin capacitance.
+
+The longer pbias devices were not kept, because the servo did not null at ss_cold with them (doc/notes/bias_gen-pbias-servo-null.md). The reference filter was kept.

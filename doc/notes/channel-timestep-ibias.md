@@ -13,3 +13,7 @@ The stop is chaotic. The saved failing deck (clip_margin, ss_cold sample 3, with
 ## Fix
 
 None yet. The two rows stand in signoff/pending with the runs that gave no value. A change that removes the stop must be judged over every run of CI, not on the run that failed.
+
+## Filter and bench source
+
+bias_gen now takes the copies' gates through 50 kOhm and a 20 x 20 um cap_cmim from the ibias pin, and every channel bench feeds ibias from a source of 50 MOhm and 1 pF (benches/bias.inc). With both in place, threshold_range ran to its end at every corner and errors_255 was 0, but clip_margin at tt sample 16 still stopped at node ibias 1.06 us into its transient (`signoff sim signoff/limen.toml clip_margin threshold_range --corner tt,ff_hot`, 60 runs, one stop). The stop is rarer, not gone, and the clip_margin row stays open.
