@@ -49,6 +49,8 @@ The following table gives the main figures, with the drawn core extracted, from 
 | Baseline shift, 80 fC at 400 kHz (model) | model | 0.60 mV | 0.82 mV | 0.53 mV | under 1 mV, stretch |
 | disc_ctrl slack, slow and fast corners, 5 % derate | flow | setup 16.8 and 18.5 ns, hold 0.50 and 0.15 ns | | | at least 0 |
 
+The channel changed after that run: the preamplifier runs at half current, both degenerations carry a zero, the thr_stage has PMOS load sources and the DAC halves are matched. With the core extracted, the 20 fC delay is now 3.41, 2.96 and 4.20 ns at tt, ss_cold and ff_hot, the power 506 uW at tt, and 15 ns pulses at 0.96 and 1.04 of the static threshold give 0, 1 and 2 errors (datasheet, section 5, with the runs that made them).
+
 ## 3 Use
 
 The tools are those of the chip machine: xschem, ngspice with its Icarus co-simulation, Icarus Verilog, Magic, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with pytest and the klayout module, and `signoff`. signoff is the project's sign-off tool and must be installed. Only a last line of SIGNOFF PASS from it is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.

@@ -79,6 +79,8 @@ thr = n 2 I_thr R_T / A1
 
 at the input, with n about 1.13 from the body effect of the high side. The threshold is set by resistors and currents, and the pair's gm does not enter it. The DAC draws its full-scale current at every code, so the stage's currents and its output common mode do not move with the code.
 
+Each degeneration carries a cap_cmim between the pair's sources, 1.2 pF in the preamplifier and 0.65 pF in the thr_stage. It puts a zero in each stage, so a ramp reaches the decision earlier, while the DC trip and with it the threshold law stay where they are. The lead is largest at ss_cold, where the degeneration resistors are highest, and the chain's lag is largest at ff_hot, so 15 ns pulses just below or above the static threshold are not judged alike at every corner (pulse window in section 5). PMOS sources from pbias under the thr_stage loads carry about a third of each side's current, so the loads can be longer for more gain at the same drop.
+
 ### 4.2 Hysteresis
 
 While the decision dec is high, the hysteresis cells inside thr_stage inject their current across the degeneration in the opposite sense, and the cross-coupled pair takes its tail from the same code. The falling trip point is then lower by about 1.5 mV per code, and the rising one stays where the DAC sets it. At hysteresis code 0 the cross-coupled pair carries no current, and the hysteresis that remains is that of the regenerating stage in out_driver (section 7).
@@ -126,6 +128,19 @@ The following table gives the figures at the three corners of the sign-off: tt (
 | Baseline at 20 us after a 20 fC pulse straddling a hand-over, worst | model | model | 0.001 mV | 0.003 mV | 0.002 mV | at most 0.3 mV |
 | Walk, delay at 10 fC less at 100 fC | model | model | 1.47 ns | 1.34 ns | 2.10 ns | reported |
 | Settling from power-up within 0.3 mV | model | model | 3.1 us | 4.7 us | 3.7 us | reported |
+
+The preamplifier at half current, the two degeneration zeros, the thr_stage's load sources, the matched DAC halves and the filtered bias reference changed the channel after that run. The following table gives the rows that were run again on the changed channel with the core extracted, from `signoff sim signoff/limen.toml BENCH --corner CORNER` on commit ca21192 (one run a corner, 30 samples for the clip margin). The other rows of the table above were not run again on it.
+
+| Parameter | Bench | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Delay at 20 fC | delay | 3.41 ns | 2.96 ns | 4.20 ns | at most 3 ns, not met |
+| Walk, 20 fC less 80 fC | delay | 0.06 ns | -0.36 ns | 0.54 ns | at most 1.2 ns |
+| Threshold at codes 1, 128 and 255 | threshold_range | 1.7, 115.3, 241.5 mV | 1.6, 122.4, 255.1 mV | 1.8, 108.2, 226.5 mV | 0 to 240 mV span |
+| Missed or extra edges with 80 fC hits at code 255 | threshold_range | 0 | 0 | 0 | 0 |
+| Errors on 15 ns pulses at 0.96 and 1.04 of the static threshold | pulse_window | 0 | 1 | 2 | 0, not met |
+| Clip margin at code 255, worst of 30 samples | clip_margin | 23.5 % (29 samples, section 11) | 20.3 % | 25.7 % | at least 20 % |
+| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 506 uW | | | at most 650 uW |
+| Release of a DC error 20 mV above the code-12 trip | hold_release | 8.8 us | | 8.8 us | at most 20 us |
 
 The threshold law over all codes, from the model's scan, gives 0.95, 59.9 and 238.6 mV at codes 1, 64 and 255 at tt with a largest DNL of 0.09 LSB. On the transistors, the code-255 threshold is held by errors_255 (80 fC hits at code 255 never missed) and by the clip margin, so that a channel whose trip is high still fires.
 
@@ -190,7 +205,7 @@ The self-checking testbench (tb/disc_ctrl_tb.sv) runs disc_ctrl with the model. 
 
 ## 10 Layout
 
-The core, preamp and thr_stage, is drawn by one Magic script each (layout/preamp.tcl, layout/thr_stage.tcl). The input pairs are common-centroid, ABBA over two rows with dummies, and the load and degeneration resistors are interleaved. Both cells are DRC clean and match their schematics in signoff's LVS, and every channel bench simulates their capacitance-only extraction. The plots below come from tools/layout_png.py.
+The core, preamp and thr_stage, is drawn by one Magic script each (layout/preamp.tcl, layout/thr_stage.tcl). The input pairs are common-centroid, ABBA over two rows with dummies, and the load and degeneration resistors are interleaved. The degeneration capacitors sit above each cell's pair, and the thr_stage's PMOS load sources form one interleaved row with dummies in their own n-well and guard ring. The preamp covers 2495 um^2 and the thr_stage 10364 um^2. Both cells are DRC clean and match their schematics in signoff's LVS, and every channel bench simulates their capacitance-only extraction. The plots below come from tools/layout_png.py.
 
 ![preamp layout](layout-preamp.png)
 
@@ -198,11 +213,13 @@ The core, preamp and thr_stage, is drawn by one Magic script each (layout/preamp
 
 ## 11 Limits not met
 
-Two binding rows of the specification are not met, and both stand in signoff/pending with their figures.
+Two binding rows of the specification are not met, and both stand in signoff/pending with their figures, together with the project's own rows that are still open.
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| Threshold spread | 1.25, 1.17 and 1.45 mV sigma | 1.0 mV | The out_driver's gain and regenerating pairs have only A1 A2, about 2, in front of them, and give 0.62 to 1.11 mV alone (doc/spread.md). A larger pair loads the thr_stage output and adds delay. |
-| Delay at 20 fC | 4.16 to 4.33 ns | 3 ns | The regenerating stage and its inverters take about 1.8 ns at ss_cold, and the driver's gain stage output 0.7 ns (doc/spread.md, section 3). |
+| Threshold spread | 1.25, 1.17 and 1.45 mV sigma on the first cut | 1.0 mV | The out_driver line is 1.03 mV at ff_hot on its own (doc/spread.md). A faster driver with a 0.61 mV line chattered on a slow release and was not kept. |
+| Delay at 20 fC | 3.41, 2.96 and 4.20 ns | 3 ns | ff_hot is the slowest corner, where gm/I and the bcs resistors lower every stage gain in front of the driver (doc/spread.md, section 4). |
+| Pulse window | 0, 1 and 2 errors | 0 | The zeros lead most at ss_cold and the chain lags most at ff_hot, so no fixed pair of capacitors holds both. |
+| Clip margin | no value in one of 90 runs | every run at least 20 % | One transient stopped with a time step too small at node ibias, although the reference is now filtered (doc/notes/channel-timestep-ibias.md). |
 
-Three attempts on the out_driver, each trading one row against the other, are recorded in doc/notes/out_driver-spread-delay.md, and the power limit took 0.1 ns more of delay (doc/notes/power-typical.md). The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md). The NMOS sinks of the DAC deliver about 16 % more than its PMOS sources, which leaves the thr_stage pair little drain margin at code 255 and ff_hot. About one channel transient in a hundred stops with a time step too small at node ibias, within nanoseconds of the decision regenerating, and gives no value. Two such runs of the last clean-clone CI left the clip_margin and errors_255 rows unmeasured there, so both stand in signoff/pending (doc/notes/channel-timestep-ibias.md).
+The PMOS sources under the thr_stage loads sit in triode at the baseline, because their saturation voltage exceeds the load drop allowed at code 255. The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md).
