@@ -222,4 +222,4 @@ Two binding rows of the specification are not met, and both stand in signoff/pen
 | Pulse window | 0, 1 and 2 errors | 0 | The zeros lead most at ss_cold and the chain lags most at ff_hot, so no fixed pair of capacitors holds both. |
 | Clip margin | no value in one of 90 runs | every run at least 20 % | One transient stopped with a time step too small at node ibias, although the reference is now filtered (doc/notes/channel-timestep-ibias.md). |
 
-The PMOS sources under the thr_stage loads sit in triode at the baseline, because their saturation voltage exceeds the load drop allowed at code 255. The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md).
+In the clean-clone CI of ca21192 some ss_cold runs gave no value: dac sample 16, threshold sample 17 and the model bench's threshold characterisation, so dac_dnl, dac_monotonic and the model's rows are listed in signoff/pending for ss_cold. The drawn preamp and thr_stage passed their own configurations on the same clone (SIGNOFF PASS, 2495 and 10364 um^2). The PMOS sources under the thr_stage loads sit in triode at the baseline, because their saturation voltage exceeds the load drop allowed at code 255. The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md).
