@@ -202,7 +202,7 @@ The third review ran the landed channel and read the revision of the plan. The f
      - A cap_cmim across each degeneration: 1.2 pF between the preamplifier's sources and 0.65 pF between the thr_stage's.
      - delay_20fc and walk_20_80fc at every corner, extracted. The row is still missed (signoff/pending).
    * - R27
-     - A zero that leads the chain lets a pulse below the static threshold fire, and without one a pulse above it can give no edge.
+     - A zero that advances the chain lets a pulse below the static threshold fire, and without one a pulse above it can give no edge.
      - high
      - pulse_window bench: 15 ns pulses at 0.96 and 1.04 of the static threshold of the same run, codes 64 and 192.
      - pulse_window_errors at every corner. Each zero alone held the window at tt and ss_cold. Together they fire the 0.96 pulse at ss_cold on the schematic, and ff_hot misses the 1.04 pulse at every value tried (doc/notes/preamp-zero-tracking.md, doc/notes/thr_stage-degeneration-zero.md).

@@ -58,7 +58,7 @@ tech unlock *
 # Row records
 # ----------------------------------------------------------------------------
 # A row is a list of shapes {layer x1 y1 x2 y2} and stubs {net x y direction}
-# in its own coordinates. A stub is a metal1 lead to a metal2 track in the
+# in its own coordinates. A stub is a metal1 strap to a metal2 track in the
 # channel above (up) or below (down) the row.
 set rows {}
 set shapes {}
@@ -330,7 +330,7 @@ proc bounds {items} {
     return [list $low $high]
 }
 
-# Signal nets get a free track on each side and a trunk near their leads,
+# Signal nets get a free track on each side and a trunk near their terminals,
 # to keep their wiring capacitance and their coupling to each other low.
 set signal_nets {o2p o2n o1p o1n isp isn itail}
 
@@ -384,7 +384,7 @@ foreach name $order {
 }
 
 # ----------------------------------------------------------------------------
-# Devices and leads
+# Devices and terminals
 # ----------------------------------------------------------------------------
 set track_span {}
 foreach row $placed {
@@ -456,7 +456,7 @@ dict for {key positions} $track_span {
     dict lappend net_tracks [lindex $key 2] [dict get $track_y $key]
 }
 
-# Signal trunks sit near the middle of their leads, clear of each other and
+# Signal trunks sit near the middle of their terminals, clear of each other and
 # of their own vias.
 foreach net $signal_nets {
     set positions {}

@@ -32,7 +32,7 @@ T {rhigh carries 59 % of the conductance and moves +38 % at ss_cold and -34 % at
 C {sg13g2_pr/rppd.sym} 0 -200 1 0 {name=RS w=1u l=22.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -30 -200 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 30 -200 0 1 {name=l18 lab=sn}
-T {zero: 1.2 pF across the degeneration, lead of about R_S C times the resistor share, DC trip unchanged; 0.6 pF left the 1.04 pulse unanswered at tt} -400 -222 0 0 0.25 0.25 {}
+T {zero: 1.2 pF across the degeneration, advance of about R_S C times the resistor share, DC trip unchanged; 0.6 pF left the 1.04 pulse unanswered at tt} -400 -222 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 240 -200 1 0 {name=CZ model=cap_cmim w=28.3u l=28.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 210 -200 0 0 {name=l51 lab=sp}
 C {lab_pin.sym} 270 -200 0 1 {name=l52 lab=sn}

@@ -42,7 +42,7 @@ C {lab_pin.sym} 720 -850 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 720 -790 0 1 {name=l226 lab=o2n}
 C {lab_pin.sym} 680 -820 0 0 {name=l227 lab=pbias}
 C {lab_pin.sym} 720 -820 0 1 {name=l228 lab=vdd}
-T {zero: 0.65 pF across the degeneration, lead for the ramp, no DC trip change; 0.5 pF misses the 1.04 pulse at ff_hot, 0.8 pF fires the 0.96 pulse at ss_cold} 500 -700 0 0 0.2 0.2 {}
+T {zero: 0.65 pF across the degeneration, advance for the ramp, no DC trip change; 0.5 pF misses the 1.04 pulse at ff_hot, 0.8 pF fires the 0.96 pulse at ss_cold} 500 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 -600 0 0 {name=CDEG model=cap_cmim w=20.8u l=20.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 550 -630 0 0 {name=l229 lab=isp}
 C {lab_pin.sym} 550 -570 0 0 {name=l230 lab=isn}

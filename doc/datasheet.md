@@ -79,7 +79,7 @@ thr = n 2 I_thr R_T / A1
 
 at the input, with n about 1.13 from the body effect of the high side. The threshold is set by resistors and currents, and the pair's gm does not enter it. The DAC draws its full-scale current at every code, so the stage's currents and its output common mode do not move with the code.
 
-Each degeneration carries a cap_cmim between the pair's sources, 1.2 pF in the preamplifier and 0.65 pF in the thr_stage. It puts a zero in each stage, so a ramp reaches the decision earlier, while the DC trip and with it the threshold law stay where they are. The lead is largest at ss_cold, where the degeneration resistors are highest, and the chain's lag is largest at ff_hot, so 15 ns pulses just below or above the static threshold are not judged alike at every corner (pulse window in section 5). PMOS sources from pbias under the thr_stage loads carry about a third of each side's current, so the loads can be longer for more gain at the same drop.
+Each degeneration carries a cap_cmim between the pair's sources, 1.2 pF in the preamplifier and 0.65 pF in the thr_stage. It puts a zero in each stage, so a ramp reaches the decision earlier, while the DC trip and with it the threshold law stay where they are. The advance is largest at ss_cold, where the degeneration resistors are highest, and the chain's lag is largest at ff_hot, so 15 ns pulses just below or above the static threshold are not judged alike at every corner (pulse window in section 5). PMOS sources from pbias under the thr_stage loads carry about a third of each side's current, so the loads can be longer for more gain at the same drop.
 
 ### 4.2 Hysteresis
 
@@ -219,7 +219,7 @@ Two binding rows of the specification are not met, and both stand in signoff/pen
 |---|---|---|---|
 | Threshold spread | 1.25, 1.17 and 1.45 mV sigma on the first cut | 1.0 mV | The out_driver line is 1.03 mV at ff_hot on its own (doc/spread.md). A faster driver with a 0.61 mV line chattered on a slow release and was not kept. |
 | Delay at 20 fC | 3.41, 2.96 and 4.20 ns | 3 ns | ff_hot is the slowest corner, where gm/I and the bcs resistors lower every stage gain in front of the driver (doc/spread.md, section 4). |
-| Pulse window | 0, 1 and 2 errors | 0 | The zeros lead most at ss_cold and the chain lags most at ff_hot, so no fixed pair of capacitors holds both. |
+| Pulse window | 0, 1 and 2 errors | 0 | The zeros advance most at ss_cold and the chain lags most at ff_hot, so no fixed pair of capacitors holds both. |
 | Clip margin | no value in one of 90 runs | every run at least 20 % | One transient stopped with a time step too small at node ibias, although the reference is now filtered (doc/notes/channel-timestep-ibias.md). |
 
 In the clean-clone CI of ca21192 some ss_cold runs gave no value: dac sample 16, threshold sample 17 and the model bench's threshold characterisation, so dac_dnl, dac_monotonic and the model's rows are listed in signoff/pending for ss_cold. The drawn preamp and thr_stage passed their own configurations on the same clone (SIGNOFF PASS, 2495 and 10364 um^2). The PMOS sources under the thr_stage loads sit in triode at the baseline, because their saturation voltage exceeds the load drop allowed at code 255. The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md).

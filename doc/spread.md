@@ -63,4 +63,4 @@ The following table gives the trade of the step on the whole channel (schematic 
 | both, 1.2 and 0.65 pF, landed driver (kept) | 2.98 / 2.43 / 3.82 ns | -0.01 / -0.43 / 0.46 ns | 0 / 2 / 2 |
 | both, 1.2 and 0.65 pF, faster driver | 3.01 / 2.55 / 3.66 ns | 0.08 / -0.33 / 0.50 ns | 0 / 2 / 2 |
 
-With the core extracted the kept cut gives 3.35, 3.29 and 4.15 ns at 20 fC (`signoff sim signoff/limen.toml delay --corner tt,ss_cold,ff_hot --samples 0`). The zeros' lead is largest at ss_cold and smallest at ff_hot, where the lag of the chain is largest, so every fixed pair of capacitors either fires a 0.96 pulse at ss_cold or misses a 1.04 pulse at ff_hot. The faster driver bought only 0.16 ns at ff_hot, which shows that the ff_hot delay is set by the stage gains in front of the driver, which fall there with gm/I and the bcs resistors.
+With the core extracted the kept cut gives 3.35, 3.29 and 4.15 ns at 20 fC (`signoff sim signoff/limen.toml delay --corner tt,ss_cold,ff_hot --samples 0`). The zeros' advance is largest at ss_cold and smallest at ff_hot, where the lag of the chain is largest, so every fixed pair of capacitors either fires a 0.96 pulse at ss_cold or misses a 1.04 pulse at ff_hot. The faster driver bought only 0.16 ns at ff_hot, which shows that the ff_hot delay is set by the stage gains in front of the driver, which fall there with gm/I and the bcs resistors.

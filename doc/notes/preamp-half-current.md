@@ -22,7 +22,7 @@ The auxiliary pair XMAC, XMAR stays at 2/1 um. Halved to 1/1 um, its weaker gm a
 
 ## 2 Zero
 
-To first order a capacitor C across the degeneration advances a ramp by R_S C times the resistor share, n R_S / 2 over n R_S / 2 + 1/gm, and it leaves the DC trip where it was. The share is about 61 % at ss_cold and 43 % at ff_hot, R_S moves +24 % and -25 % with rhigh, and the capacitor moves +10 % and -10 % with the cap corners that the two corners use. The lead at ss_cold is therefore between two and three times that at ff_hot, while the chain's lag is largest at ff_hot.
+To first order a capacitor C across the degeneration advances a ramp by R_S C times the resistor share, n R_S / 2 over n R_S / 2 + 1/gm, and it leaves the DC trip where it was. The share is about 61 % at ss_cold and 43 % at ff_hot, R_S moves +24 % and -25 % with rhigh, and the capacitor moves +10 % and -10 % with the cap corners that the two corners use. The advance at ss_cold is therefore between two and three times that at ff_hot, while the chain's lag is largest at ff_hot.
 
 The following table gives the whole channel on the schematic, with XRSH still at 2.8 x 8.1 um and tails of 12.5 um, against the present thr_stage, which has no zero of its own. The pulse_window errors count a missed edge on the 1.04 pulse or an edge on the 0.96 pulse, at codes 64 and 192.
 
@@ -33,7 +33,7 @@ The following table gives the whole channel on the schematic, with XRSH still at
 | 0.6 pF (20 um) | 3.738 / 3.505 / 4.212 | 0.439 / 0.207 / 0.694 | 2 / 0 / 2 | cz060 |
 | 1.2 pF (28.3 um) | 3.305 / 2.985 / 3.916 | 0.180 / -0.131 / 0.525 | 0 / 0 / 2 | cz120 |
 
-The sweep ran on copies of the cell's netlist in which only the XCZ line differed. Every error in the table is a 1.04 pulse that gave no edge. No 0.96 pulse fired at any value. The 1.2 pF zero takes 1.09, 1.46 and 0.67 ns off at tt, ss_cold and ff_hot, a ratio of 2.2 between ss_cold and ff_hot, and ff_hot still misses at both codes. 1.2 pF is kept because it is the largest value that was tried and no lower pulse fired. Once the thr_stage carries its own zero, the two must be tuned together, and ss_cold is then the corner to watch for a 0.96 pulse that fires. The negative walk at ss_cold comes from the lead, because an 80 fC hit clips the preamplifier and gets none of it.
+The sweep ran on copies of the cell's netlist in which only the XCZ line differed. Every error in the table is a 1.04 pulse that gave no edge. No 0.96 pulse fired at any value. The 1.2 pF zero takes 1.09, 1.46 and 0.67 ns off at tt, ss_cold and ff_hot, a ratio of 2.2 between ss_cold and ff_hot, and ff_hot still misses at both codes. 1.2 pF is kept because it is the largest value that was tried and no lower pulse fired. Once the thr_stage carries its own zero, the two must be tuned together, and ss_cold is then the corner to watch for a 0.96 pulse that fires. The negative walk at ss_cold comes from the advance, because an 80 fC hit clips the preamplifier and gets none of it.
 
 ## 3 Results
 

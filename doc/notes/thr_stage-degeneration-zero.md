@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-A cap_cmim (CDEG) between isp and isn puts a zero in the stage at the degeneration's time constant. Its lead takes delay off a ramp while the DC trip, and with it the threshold law, stays where it was. It is 0.65 pF (20.8 um square), placed over the pair in the layout, with its top plate on isp.
+A cap_cmim (CDEG) between isp and isn puts a zero in the stage at the degeneration's time constant. Its advance takes delay off a ramp while the DC trip, and with it the threshold law, stays where it was. It is 0.65 pF (20.8 um square), placed over the pair in the layout, with its top plate on isp.
 
 ## 2 Sweep
 
