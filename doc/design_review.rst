@@ -281,3 +281,8 @@ The following cases were found by the benches and the model after the reviews, n
      - medium
      - None yet (doc/notes/channel-timestep-ibias.md).
      - clip_margin and errors_255 stand in signoff/pending with the runs that stopped.
+   * - V3
+     - Datasheet overstated: code-0 hysteresis included fast-ramp lag, the 2 mV limit ignored it, the pulse window stopped at 1.04, rows were the earlier channel's.
+     - low
+     - Text narrowed; rows rerun.
+     - Clean-clone CI of 93c6694.

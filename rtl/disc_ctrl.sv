@@ -94,12 +94,14 @@ module disc_ctrl #(
     // ------------------------------------------------------------------------
     // Hysteresis limit
     // ------------------------------------------------------------------------
-    // The applied hysteresis stays at least 2 mV below the threshold, or the
-    // falling trip point drops under the baseline and out sticks high after a
-    // small pulse. At 0.9375 mV and 1.3333 mV per code this is
-    // hys <= (45 thr - 96) / 64, rounded down and never below zero. From
-    // threshold code 24 up the bound is 15 or more, so only five bits enter
-    // the product.
+    // The applied hysteresis is kept 2 mV below the threshold, counted at
+    // 0.9375 mV per threshold code and 1.3333 mV per hysteresis code, so that
+    // the falling trip point stays above the baseline and out does not stick
+    // high after a small pulse. This is hys <= (45 thr - 96) / 64, rounded
+    // down and never below zero. The stage's own hysteresis at code 0 is not
+    // counted, so below threshold code 24 the falling trip can lie less than
+    // 2 mV above the baseline. From threshold code 24 up the bound is 15 or
+    // more, so only five bits enter the product.
     assign thr_scaled = 11'd45 * {6'd0, thr_q[4:0]};
     assign hys_room   = (thr_scaled > 11'd96) ? thr_scaled - 11'd96 : 11'd0;
     assign hys_limit  = (thr_q > 8'd23) ? 4'd15 : hys_room[9:6];

@@ -27,29 +27,30 @@ The leaves are xschem schematics in `xschem/`, edited by hand, the analog top `l
 
 ## 2 Results
 
-The following table gives the main figures, with the drawn core extracted, from the clean-clone CI of commit 639f31a as the datasheet's section 5 gives them with their sources. Rows that are not met stand in `signoff/pending` with their reasons.
+The following table gives the main figures, with the drawn core extracted, from the clean-clone CI of commit 93c6694 as the datasheet's section 5 gives them with their sources. Rows that are not met stand in `signoff/pending` with their reasons. "No value" marks a run that gave no figure (datasheet, section 11).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Missed hits and extra edges from power-up | channel | 0 | 0 | 0 | 0 |
-| Acquisition time from the supply's 90 % point | channel | 8.1 us | 13.1 us | 13.1 us | at most 20 us |
-| Threshold at code 64 | threshold | 59.4 mV | 60.4 mV | 58.0 mV | 45 to 75 mV |
-| Threshold spread, one sigma | threshold | 1.25 mV | 1.17 mV | 1.45 mV | at most 1.0 mV |
-| DAC largest DNL, 30 samples | dac | 0.20 LSB | 0.24 LSB | 0.16 LSB | at most 0.8 LSB |
-| Delay at 20 fC | delay | 4.16 ns | 4.33 ns | 4.30 ns | at most 3 ns |
-| Walk, 20 fC less 80 fC | delay | 0.53 ns | 0.42 ns | 0.65 ns | at most 1.2 ns |
-| Hysteresis at code 15 | hysteresis | 23.4 mV | 24.4 mV | 22.6 mV | 14 to 26 mV |
-| Hysteresis at code 0 | hysteresis_zero | 4.4 mV | 4.0 mV | 5.0 mV | reported |
-| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 648 uW | | | at most 650 uW |
-| Servo phase margin, normal mode | servo_loop | 75.8 deg | 73.3 deg | 78.5 deg | at least 60 deg |
-| Servo phase margin, acquisition | servo_loop | 72.2 deg | 66.5 deg | 74.9 deg | at least 60 deg |
-| Clip margin at code 255, worst of 30 samples | clip_margin | 24.6 % | 25.9 % (29 samples) | 23.5 % | at least 20 % |
-| Input-referred noise to 100 MHz, estimate | noise | 147 uV | 144 uV | 151 uV | at most 500 uV |
-| 20 fC delay, model less transistors | model | 34 ps | 56 ps | 121 ps | at most 200 ps |
-| Baseline shift, 80 fC at 400 kHz (model) | model | 0.60 mV | 0.82 mV | 0.53 mV | under 1 mV, stretch |
+| Acquisition time from the supply's 90 % point | channel | 8.1 us | 5.6 us | 15.6 us | at most 20 us |
+| Threshold at code 64 | threshold | 58.7 mV | 61.9 mV | 55.7 mV | 45 to 75 mV |
+| Threshold spread, one sigma | threshold | 1.25 mV | 1.15 mV (29 samples) | 1.56 mV | at most 1.0 mV |
+| DAC largest DNL, 30 samples | dac | 0.18 LSB | 0.21 LSB (29 samples) | 0.16 LSB | at most 0.8 LSB |
+| Delay at 20 fC | delay | 3.41 ns | 2.96 ns | 4.20 ns | at most 3 ns |
+| Walk, 20 fC less 80 fC | delay | 0.06 ns | -0.36 ns | 0.54 ns | at most 1.2 ns |
+| Errors on 15 ns pulses at 0.96 and 1.04 of the threshold | pulse_window | 0 | 1 | 2 | 0 |
+| Hysteresis at code 15, including the lag on the fast ramp | hysteresis | 21.9 mV | 22.7 mV | 21.4 mV | 14 to 26 mV |
+| Hysteresis at code 0, measured as at code 15 | hysteresis_zero | 4.3 mV | 3.6 mV | 5.2 mV | reported |
+| Power, 80 fC at 400 kHz, hysteresis code 15 | power | 506 uW | | | at most 650 uW |
+| Servo phase margin, normal mode | servo_loop | 73.4 deg | 71.1 deg | 76.0 deg | at least 60 deg |
+| Servo phase margin, acquisition | servo_loop | 69.1 deg | 63.3 deg | 71.8 deg | at least 60 deg |
+| Clip margin at code 255, worst of 30 samples | clip_margin | 23.5 % (29 samples) | 20.3 % | 25.7 % | at least 20 % |
+| Input-referred noise to 100 MHz, estimate | noise | 176 uV | 176 uV | 170 uV | at most 500 uV |
+| 20 fC delay, model less transistors | model | 49 ps | no value | 54 ps | at most 200 ps |
+| Baseline shift, 80 fC at 400 kHz (model) | model | 0.54 mV | no value | 0.52 mV | under 1 mV, stretch |
 | disc_ctrl slack, slow and fast corners, 5 % derate | flow | setup 16.8 and 18.5 ns, hold 0.50 and 0.15 ns | | | at least 0 |
 
-The channel changed after that run: the preamplifier runs at half current, both degenerations carry a zero, the thr_stage has PMOS load sources and the DAC halves are matched. With the core extracted, the 20 fC delay is now 3.41, 2.96 and 4.20 ns at tt, ss_cold and ff_hot, the power 506 uW at tt, and 15 ns pulses at 0.96 and 1.04 of the static threshold give 0, 1 and 2 errors (datasheet, section 5, with the runs that made them).
+Both hysteresis rows take the rising trip on a 200 mV/us ramp and the falling trip on a 20 mV/us ramp, so the static hysteresis is smaller, and a slowly crossing input at hysteresis code 0 can give more than one edge. A 15 ns pulse between about 0.92 and 1.06 of the threshold can give an edge at one corner and none at another (datasheet, section 11).
 
 ## 3 Use
 

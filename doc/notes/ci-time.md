@@ -15,3 +15,5 @@ With 50 points per code the sweep on the extracted thr_stage fell back to gmin s
 The clean-clone CI of commit 639f31a (`bash .ci/run`, empty HOME, the shared folder read-only beside the clone) took 35 min 23 s of wall time and 245 CPU-minutes on this 8-core machine, and ended SIGNOFF OPEN on limen.toml with SIGNOFF PASS on preamp.toml and thr_stage.toml, exit 0. The signoff run of limen.toml took 31 min of it (spec 1,860 s, faults 238 s). It holds the model bench at three corners (about 3 CPU-minutes each), the two mode-change case benches at three corners (5 to 7 CPU-minutes each), the logic and flow benches (about 2 minutes together) and the servo capacitor fault, which reruns the model bench at every corner. The dac sweeps, now free of gmin fall-backs, are no longer the run that sets the wall time. The run is still 5 minutes over the 30 minutes aimed at.
 
 The clean-clone CI of ca21192 (`bash .ci/run` with an empty HOME) took 56 min 13 s and ended in SIGNOFF FAIL for limen, so `make check` stopped before the preamp and thr_stage configurations. The dac bench alone held every core for about 20 minutes, because the cascoded DAC takes about 69, 114 and 144 s a run at tt, ss_cold and ff_hot. Nine rows failed, each now listed in signoff/pending. The two drawn cells' configurations were then run alone on the same clone.
+
+The clean-clone CI of 93c6694 (`bash .ci/run` with an empty HOME, the shared folder read-only beside the clone) took 61 min 0 s and exited 0: SIGNOFF OPEN for limen, with every failing item in signoff/pending, and SIGNOFF PASS for preamp and thr_stage. The signoff run of limen.toml took about 60 min of it (spec 3,271 s, faults 359 s).
