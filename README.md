@@ -50,7 +50,7 @@ The following table gives the main figures, with the drawn core extracted, from 
 | Baseline shift, 80 fC at 400 kHz (model) | model | 0.54 mV | no value | 0.52 mV | under 1 mV, stretch |
 | disc_ctrl slack, slow and fast corners, 5 % derate | flow | setup 16.8 and 18.5 ns, hold 0.50 and 0.15 ns | | | at least 0 |
 
-Both hysteresis rows take the rising trip on a 200 mV/us ramp and the falling trip on a 20 mV/us ramp, so the static hysteresis is smaller, and a slowly crossing input at hysteresis code 0 can give more than one edge. A 15 ns pulse between about 0.92 and 1.06 of the threshold can give an edge at one corner and none at another (datasheet, section 11).
+Both hysteresis rows take the rising trip on a 200 mV/us ramp and the falling trip on a 20 mV/us ramp, so the static hysteresis is smaller, and a slowly crossing input at hysteresis code 0 can give more than one edge, which no bench checks. A 15 ns pulse between about 0.92 and 1.06 of the threshold can give an edge at one corner and none at another (datasheet, section 11).
 
 ## 3 Use
 

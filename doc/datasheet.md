@@ -150,7 +150,7 @@ Most of the noise lies above 10 MHz (doc/notes/noise-estimate.md), so the upper 
 
 ## 7 Hysteresis at the zero setting
 
-With the hysteresis code at 0 the cross-coupled pair of thr_stage carries no current, and the hysteresis that remains is the regenerating stage's own, divided by the gain in front of it. The hysteresis_zero bench measures it as the hysteresis bench does at code 15, as the rising trip on a 200 mV/us ramp less the falling trip on a 20 mV/us ramp, so it includes the channel's lag on the fast ramp. It is 4.3, 3.6 and 5.2 mV at tt, ss_cold and ff_hot (extracted core, `signoff sim signoff/limen.toml hysteresis_zero --corner CORNER --samples 0` on 93c6694). The static hysteresis at code 0, with both trips taken on a slow ramp, is smaller and was not measured by a bench of the project, and a slowly crossing input at hysteresis code 0 can give more than one edge. The same holds beside the code-15 figures of section 5. The threshold rows are taken on the rising trip, which this hysteresis does not move.
+With the hysteresis code at 0 the cross-coupled pair of thr_stage carries no current, and the hysteresis that remains is the regenerating stage's own, divided by the gain in front of it. The hysteresis_zero bench measures it as the hysteresis bench does at code 15, as the rising trip on a 200 mV/us ramp less the falling trip on a 20 mV/us ramp, so it includes the channel's lag on the fast ramp. It is 4.3, 3.6 and 5.2 mV at tt, ss_cold and ff_hot (extracted core, `signoff sim signoff/limen.toml hysteresis_zero --corner CORNER --samples 0` on 93c6694). The static hysteresis at code 0, with both trips taken on a slow ramp, was not measured by a bench of the project; the lag raises the rising trip on the fast ramp, so the static figure is smaller. No bench of the project checks that a slowly crossing input at hysteresis code 0 gives only one edge, and with so little hysteresis it can give more than one. The same holds beside the code-15 figures of section 5. The threshold rows are taken on the rising trip, which this hysteresis does not move.
 
 ## 8 Real-number model
 
