@@ -79,7 +79,7 @@ thr = n 2 I_thr R_T / A1
 
 at the input, with n about 1.13 from the body effect of the high side. The threshold is set by resistors and currents, and the pair's gm does not enter it. The DAC draws its full-scale current at every code, so the stage's currents and its output common mode do not move with the code.
 
-Each degeneration carries a cap_cmim between the pair's sources, 1.2 pF in the preamplifier and 0.65 pF in the thr_stage. It puts a zero in each stage, so a ramp reaches the decision earlier, while the DC trip and with it the threshold law stay where they are. The advance is largest at ss_cold, where the degeneration resistors are highest, and the chain's lag is largest at ff_hot, so 15 ns pulses just below or above the threshold are not judged alike at every corner: at ss_cold a pulse at 0.96 of the threshold fires, and at ff_hot one at 1.04 gives no edge (pulse window in sections 5 and 11). PMOS sources from pbias under the thr_stage loads carry about a third of each side's current, so the loads can be longer for more gain at the same drop.
+Each degeneration carries a cap_cmim between the pair's sources, 1.2 pF in the preamplifier and 0.65 pF in the thr_stage. It puts a zero in each stage, so a ramp reaches the decision earlier, while the DC trip and with it the threshold law stay where they are. The advance is largest at ss_cold, where the degeneration resistors are highest, and the chain's lag is largest at ff_hot, so 15 ns pulses just below or above the threshold are not judged alike at every corner: at ss_cold a pulse at 0.96 of the threshold fires at code 64, and at ff_hot one at 1.04 gives no edge (pulse window in sections 5 and 11). PMOS sources from pbias under the thr_stage loads carry about a third of each side's current, so the loads can be longer for more gain at the same drop.
 
 ### 4.2 Hysteresis
 
@@ -156,7 +156,7 @@ With the hysteresis code at 0 the cross-coupled pair of thr_stage carries no cur
 
 model/limen_model.sv is a real-number SystemVerilog model of the channel, run under Icarus. It carries the threshold law with a fitted scale, offset and segment gain, the hysteresis, the residual offset, the preamplifier's gain and clip, the delay law t = t0 + k / sqrt(slope) in the input slope at the crossing, the hold, the servo's time constants with the ramped change of speed, and the blanking. The model bench (`python3 -m measure.model`) simulates the characterisation decks in benches/model/ through the same cells and corner that signoff gives it, fits the parameters, runs the model and compares it with the transistors. The delay law is fitted on 30, 50 and 80 fC, and its 20 fC delay is compared with the transistors' own 20 fC run.
 
-The following table compares the model with the transistors at each corner (model bench of the clean-clone CI of 93c6694). At ss_cold the model bench gave no value, because its code-31 characterisation deck rejected its own run, which started with out high or the preamplifier output not nulled (section 11).
+The following table compares the model with the transistors at each corner (model bench of the clean-clone CI of 93c6694). At ss_cold the model bench gave no value, because its code-31 and code-32 characterisation decks rejected their own runs, which started with out high or the preamplifier output not nulled (section 11).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -212,6 +212,6 @@ Two binding rows of the specification are not met, and both stand in signoff/pen
 | Pulse window | 0, 1 and 2 errors on pulses at 0.96 and 1.04 of the threshold; the window spans about 0.92 to 1.06 of it (below) | 0 | The zeros advance most at ss_cold and the chain lags most at ff_hot, so no fixed pair of capacitors holds both. |
 | Clip margin | no value in one of 90 runs | every run at least 20 % | One transient stopped with a time step too small at node ibias, although the reference is now filtered (doc/notes/channel-timestep-ibias.md). |
 
-The pulse window is the band of heights of a 15 ns pulse within which the pulse can give an edge at one corner and none at another. Its ratios are taken against the threshold on the probe's 200 mV/us ramp in the same run. Copies of the pulse_window deck with other pulse heights were run by hand with `signoff sim` on 93c6694 (extracted core, not part of CI). At ss_cold a pulse at 0.92 gave no edge at codes 64 and 192, and in CI one at 0.96 fired at code 64. At ff_hot a pulse at 1.04 gave no edge at codes 64 and 192 in CI, and pulses at 1.06, 1.08, 1.10 and 1.15 fired at both codes; at code 192 a 1.04 pulse is about 21 fC, inside the hit range. The threshold on the probe's ramp lies above the trip on a slower ramp by the channel's lag (section 7), so against a slowly measured threshold the upper end of the window lies further above it than 1.06. Of the heights run, 0.92 and below gave no edge and 1.06 and above gave an edge at every corner and code run, while the heights between are judged by corner.
+The pulse window is the band of heights of a 15 ns pulse within which the pulse can give an edge at one corner and none at another. Its ratios are taken against the threshold on the probe's 200 mV/us ramp in the same run. Copies of the pulse_window deck with other pulse heights were run by hand with `signoff sim` on 93c6694 (extracted core, not part of CI). A pulse at 0.92 gave no edge at codes 64 and 192 at ss_cold and ff_hot. In CI a pulse at 0.96 fired at ss_cold at code 64 only and gave no edge elsewhere, and one at 1.04 fired at tt and ss_cold and gave no edge at ff_hot at either code; at code 192 that pulse is about 22 fC (8 mV/fC), inside the hit range. Pulses at 1.06, 1.08 and 1.15 fired at ff_hot and pulses at 1.10 at ss_cold and ff_hot, at both codes. So of the heights run, 0.92 never gave an edge and 1.06 and above always did, while 0.96 and 1.04 were judged by corner. The threshold on the probe's ramp lies above the trip on a slower ramp by the channel's lag, which no bench measures (section 7), so against a slowly measured threshold the upper end of the window lies further above it than 1.06.
 
-In the same CI some ss_cold runs gave no value: dac sample 16 printed no figures, threshold sample 17 failed its operating point, and the model bench's code-31 characterisation deck rejected its own run, so dac_dnl, dac_monotonic and the model's rows are listed in signoff/pending for ss_cold, with the servo capacitor fault that depends on servo_tau_normal. The drawn preamp and thr_stage passed their own configurations in that CI (SIGNOFF PASS, 2495 and 10364 um^2). The PMOS sources under the thr_stage loads sit in triode at the baseline, because their saturation voltage exceeds the load drop allowed at code 255. The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md).
+In the same CI some ss_cold runs gave no value: dac sample 16 printed no figures, threshold sample 17 failed its operating point, and the model bench's code-31 and code-32 characterisation decks rejected their own runs, so dac_dnl, dac_monotonic and the model's rows are listed in signoff/pending for ss_cold, with the servo capacitor fault that depends on servo_tau_normal. The drawn preamp and thr_stage passed their own configurations in that CI (SIGNOFF PASS, 2495 and 10364 um^2). The PMOS sources under the thr_stage loads sit in triode at the baseline, because their saturation voltage exceeds the load drop allowed at code 255. The crossings of the specification's ranges were run once on an earlier cut (doc/crossings.md).

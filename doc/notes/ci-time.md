@@ -16,4 +16,4 @@ The clean-clone CI of commit 639f31a (`bash .ci/run`, empty HOME, the shared fol
 
 The clean-clone CI of ca21192 (`bash .ci/run` with an empty HOME) took 56 min 13 s and ended in SIGNOFF FAIL for limen, so `make check` stopped before the preamp and thr_stage configurations. The dac bench alone held every core for about 20 minutes, because the cascoded DAC takes about 69, 114 and 144 s a run at tt, ss_cold and ff_hot. Nine rows failed, each now listed in signoff/pending. The two drawn cells' configurations were then run alone on the same clone.
 
-The clean-clone CI of 93c6694 (`bash .ci/run` with an empty HOME, the shared folder read-only beside the clone) took 61 min 0 s and exited 0: SIGNOFF OPEN for limen, with every failing item in signoff/pending, and SIGNOFF PASS for preamp and thr_stage. The signoff run of limen.toml took about 60 min of it (spec 3,271 s, faults 359 s).
+The clean-clone CI of 93c6694 (`bash .ci/run` with an empty HOME, the shared folder read-only beside the clone) took 61 min 0 s and exited 0: SIGNOFF OPEN for limen, with every failing item in signoff/pending, and SIGNOFF PASS for preamp and thr_stage. The signoff run of limen.toml took about 60 min of it (spec 3,271 s, faults 359 s). The clean-clone CI of 68ac16e, with the same circuits and benches, took 52 min 21 s (spec 2,809 s, faults 302 s) and gave the same figures.
